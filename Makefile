@@ -1,0 +1,61 @@
+# tallrange-ldo build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SYSTEM_FRAMES := idle:12 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:40 good:1:0:1 idle:24 good:2:0:1 idle:24 good:3:1:1 idle:40 exit idle:8
+FRAMES := build/frames/sink.sp build/frames/system.sp
+TT_BENCHES := vout psr loop droop
+
+.PHONY: all tools kit frames test pytest logic signoff ldo-tt clean
+
+all: ctrl-netlist frames
+
+include mk/ctrl.mk
+
+# tool and kit checks
+tools:
+	@for tool in ngspice yosys iverilog vvp $(SIGNOFF) $(PYTHON); do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool not found on PATH" >&2; exit 1; }; \
+	done
+
+kit:
+	@test -f $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice || \
+	  { echo "error: sky130A not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+	@test -f $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice || \
+	  { echo "error: sky130_fd_sc_hd not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+
+# TCLK and TDI sources of the test-mode benches
+frames: $(FRAMES)
+
+build/frames/sink.sp: scripts/frames.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' idle:12 good:3:1:1 idle:8 -o $@
+
+build/frames/system.sp: scripts/frames.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' $(SYSTEM_FRAMES) -o $@
+
+# the whole regulator at typical: VOUT, PSR, phase margin and droop
+ldo-tt: tools kit all
+	@for bench in $(TT_BENCHES); do \
+	  $(SIGNOFF) sim signoff/ldo.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# what CI runs
+test: tools kit all pytest logic signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

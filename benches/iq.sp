@@ -1,0 +1,23 @@
+* iq: quiescent current at no load, test mode off
+.include ../cells/ldo_chip.spice
+.include pins.inc
+.include idle.inc
+
+vin vin 0 {vdd}
+ven en_src 0 pwl(0 0 0.5u 0 0.51u {vdd})
+ren en_src en 1k
+
+xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
+cext vout 0 10p
+
+.control
+set num_threads=1
+save i(vin) v(ibias) v(vout)
+tran 20n 15u
+meas tran ivin avg i(vin) from=13u to=15u
+meas tran vbias avg v(ibias) from=13u to=15u
+* VIN's current plus what flows into the IBIAS pin (the source less its 1 MOhm shunt)
+let iq_ua = 1e6*(-ivin + 10u - vbias/1meg)
+echo "iq_ua = $&iq_ua"
+.endc
+.end

@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Judges one run of the system bench against the whole-circuit function.
+
+function_ok is 1 when all of these hold in the run: VOUT within 3 % after EN; a wrong-key frame and
+a cut-off frame leave every SEL line and SINK_EN low; a good frame selects channel 0 and ATEST
+follows VOUT within 10 mV; the sink steps give a droop between 1 and 80 mV on ATEST; VOUT stays
+within 3 % while channels 1 and 2 are selected and at each change of channel; channel 3 reads a
+sink current within 25 % of 5 mA; and an exit frame leaves every test output low.
+
+Usage: system.py FRAMES_FILE [RUN_FOLDER]. Frame times come from the comments of FRAMES_FILE,
+the TCLK and TDI sources that scripts/frames.py wrote for the bench.
+"""
+import os
+import re
+import sys
+
+from waveform import WaveformError, average, read_wrdata
+
+VOUT_NOMINAL = 1.2
+VOUT_BAND = 0.03
+ATEST_FOLLOW_V = 10e-3
+DROOP_RANGE_V = (1e-3, 80e-3)
+SINK_NOMINAL_A = 5e-3
+SINK_BAND = 0.25
+SINK_RATIO = 500
+# replica resistor at its nominal sheet resistance; the production procedure calibrates it instead
+REPLICA_OHMS = 40.15e3
+
+COLUMNS = ["time", "v(vin)", "v(vout)", "v(atest)", "v(xchip.sel0)", "v(xchip.sel1)",
+           "v(xchip.sel2)", "v(xchip.sel3)", "v(xchip.sink_on)", "v(xchip.sink_en)"]
+EXPECTED_FRAMES = ["wrongkey", "cut", "good:0:1:1", "good:1:0:1", "good:2:0:1", "good:3:1:1", "exit"]
+
+
+def read_frame_times(path):
+    """Last-bit time of each frame, in seconds, from the comments of a frames.py file."""
+    times = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\* frame (\d+) (\S+) last bit at ([0-9.]+)n$", line.strip())
+            if match:
+                times.append((match.group(2), float(match.group(3)) * 1e-9))
+    if len(times) != len(EXPECTED_FRAMES):
+        raise WaveformError(f"{path}: {len(times)} frames, expected {len(EXPECTED_FRAMES)}")
+    for (name, _), expected in zip(times, EXPECTED_FRAMES):
+        if not name.startswith(expected):
+            raise WaveformError(f"{path}: frame {name} where {expected} was expected")
+    return [time for _, time in times]
+
+
+def window(times, values, start, stop):
+    picked = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not picked:
+        raise WaveformError(f"no samples between {start:g} and {stop:g} s")
+    return picked
+
+
+def edge_after(times, values, level, start, rising=True):
+    for index in range(1, len(times)):
+        if times[index] <= start:
+            continue
+        before, after = values[index - 1], values[index]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            return times[index]
+    raise WaveformError(f"no {'rising' if rising else 'falling'} edge through {level:g} after {start:g} s")
+
+
+def judge(wave, frames):
+    t = wave["time"]
+    vin = average(t, wave["v(vin)"], t[-1] - 1e-6, t[-1])
+    high = 0.5 * vin
+    vout = wave["v(vout)"]
+    atest = wave["v(atest)"]
+    sel = [wave[f"v(xchip.sel{index})"] for index in range(4)]
+    sink_on = wave["v(xchip.sink_on)"]
+    sink_en = wave["v(xchip.sink_en)"]
+    wrong, cut, good0, good1, good2, good3, leave = frames
+    low_band = VOUT_NOMINAL * (1 - VOUT_BAND)
+    high_band = VOUT_NOMINAL * (1 + VOUT_BAND)
+    checks = {}
+    figures = {}
+
+    # VOUT after EN, before any frame
+    vout_start = average(t, vout, wrong - 2.5e-6, wrong - 2e-6)
+    figures["vout_start_v"] = vout_start
+    checks["vout_start"] = low_band <= vout_start <= high_band
+
+    # wrong key and cut-off frame leave test mode off
+    idle_high = max(max(window(t, line, 0, good0 - 0.5e-6)) for line in sel + [sink_en, sink_on])
+    figures["idle_test_max_v"] = idle_high
+    checks["bad_frames_ignored"] = idle_high < 0.1 * vin
+
+    # channel 0: ATEST follows VOUT, then the sink steps
+    sel0_mid = average(t, sel[0], good0 + 1e-6, good0 + 3e-6)
+    checks["channel0_selected"] = sel0_mid > high
+    follow = average(t, atest, good0 + 2e-6, good0 + 3.5e-6) - average(t, vout, good0 + 2e-6, good0 + 3.5e-6)
+    figures["atest_follow_mv"] = 1e3 * follow
+    checks["atest_follows_vout"] = abs(follow) <= ATEST_FOLLOW_V
+    step_on = edge_after(t, sink_on, high, good0)
+    step_off = edge_after(t, sink_on, high, step_on, rising=False)
+    before = average(t, atest, step_on - 0.5e-6, step_on)
+    droop = before - min(window(t, atest, step_on, step_off))
+    figures["droop_mv"] = 1e3 * droop
+    checks["droop_in_range"] = DROOP_RANGE_V[0] <= droop <= DROOP_RANGE_V[1]
+
+    # channels 1 and 2, from the change away from channel 0 to the change to channel 3
+    checks["channel1_selected"] = average(t, sel[1], good1 + 1e-6, good1 + 3e-6) > high
+    checks["channel2_selected"] = average(t, sel[2], good2 + 1e-6, good2 + 3e-6) > high
+    span = window(t, vout, good1 - 0.5e-6, good3 + 1e-6)
+    figures["vout_test_min_v"] = min(span)
+    figures["vout_test_max_v"] = max(span)
+    checks["vout_held_on_channels_1_2"] = low_band <= min(span) and max(span) <= high_band
+
+    # channel 3: the replica voltage step gives the sink current
+    checks["channel3_selected"] = average(t, sel[3], good3 + 1e-6, good3 + 3e-6) > high
+    rep_on = edge_after(t, sink_on, high, good3)
+    rep_off = edge_after(t, sink_on, high, rep_on, rising=False)
+    read_off = average(t, atest, rep_on - 1e-6, rep_on)
+    read_on = average(t, atest, rep_off - 0.5e-6, rep_off)
+    sink = SINK_RATIO * (read_off - read_on) / REPLICA_OHMS
+    figures["sink_read_ma"] = 1e3 * sink
+    checks["sink_in_range"] = abs(sink - SINK_NOMINAL_A) <= SINK_BAND * SINK_NOMINAL_A
+
+    # exit frame clears everything
+    end_high = max(max(window(t, line, leave + 1e-6, t[-1])) for line in sel + [sink_en, sink_on])
+    figures["exit_test_max_v"] = end_high
+    checks["exit_clears"] = end_high < 0.1 * vin
+    return checks, figures
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: system.py FRAMES_FILE [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no run folder (give it or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        frames = read_frame_times(argv[1])
+        wave = read_wrdata(os.path.join(folder, "wave.txt"), COLUMNS)
+        checks, figures = judge(wave, frames)
+    except (OSError, WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    for name, passed in checks.items():
+        if not passed:
+            print(f"failed check: {name}")
+    print(f"function_ok = {int(all(checks.values()))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

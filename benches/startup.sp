@@ -1,0 +1,22 @@
+* startup: enable to VOUT settled within 3 %, at {iload} and {cload}
+.include ../cells/ldo_chip.spice
+.include pins.inc
+.include idle.inc
+
+vin vin 0 {vdd}
+ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
+ren en_src en 1k
+
+xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
+iload vout 0 {iload}
+cext vout 0 {cload-10p}
+
+.control
+set num_threads=1
+save v(vout) v(en)
+tran 10n 40u
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(en) v(vout)
+.endc
+.end

@@ -1,0 +1,30 @@
+* ldo_pass: pass device, feedback divider and on-chip load
+.subckt ldo_pass VIN VSS VG VOUT VFB
+
+* pass device
+* 800/0.15 keeps VG above 0.4 V at 10 mA on ss_cold and leaves 6 mS at 0.2 mA for the pass pole
+XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=232 as=232 pd=846 ps=846
+
+* divider, 12 unit resistors of 1 kOhm
+* 7 over 5 sets VOUT = 1.2 V from VFB = 0.5 V and bleeds 100 uA, so the pass device never carries less than 0.2 mA
+XRT1 VOUT t1 VSS sky130_fd_pr__res_high_po w=2 l=4.92
+XRT2 t1 t2 VSS sky130_fd_pr__res_high_po w=2 l=4.92
+XRT3 t2 t3 VSS sky130_fd_pr__res_high_po w=2 l=4.92
+XRT4 t3 t4 VSS sky130_fd_pr__res_high_po w=2 l=4.92
+XRT5 t4 t5 VSS sky130_fd_pr__res_high_po w=2 l=4.92
+XRT6 t5 t6 VSS sky130_fd_pr__res_high_po w=2 l=4.92
+XRT7 t6 VFB VSS sky130_fd_pr__res_high_po w=2 l=4.92
+XRB1 VFB b1 VSS sky130_fd_pr__res_high_po w=2 l=4.92
+XRB2 b1 b2 VSS sky130_fd_pr__res_high_po w=2 l=4.92
+XRB3 b2 b3 VSS sky130_fd_pr__res_high_po w=2 l=4.92
+XRB4 b3 b4 VSS sky130_fd_pr__res_high_po w=2 l=4.92
+XRB5 b4 VSS VSS sky130_fd_pr__res_high_po w=2 l=4.92
+
+* on-chip load, 10 pF MIM
+XCL1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCL2 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* wire estimates
+CWG VG VSS 20f
+CWF VFB VSS 15f
+.ends ldo_pass

@@ -1,0 +1,15 @@
+* ldo_top: the six analog blocks of tallrange-ldo
+.subckt ldo_top VIN VSS VOUT EN VREF1 VREF2 IBIAS ATEST SEL0 SEL1 SEL2 SEL3 SINK_ON SINK_EN RST_N
+xea VIN VSS EN IBIAS VREF1 VFB VOUT VP PB NB NS SINK_EN RST_N ldo_ea
+xpa VIN VSS PB VFB VREF2 VP ldo_pa
+xbuf VIN VSS EN NB VP VG ldo_buf
+xpass VIN VSS VG VOUT VFB ldo_pass
+xmux VIN VSS SEL0 SEL1 SEL2 SEL3 VOUT VG VFB VREP ATEST ldo_mux
+xsink VIN VSS NS SINK_ON VOUT VREP ldo_sink
+
+* wire estimates between blocks
+CWVP VP VSS 30f
+CWVG VG VSS 40f
+CWFB VFB VSS 30f
+CWNB NB VSS 30f
+.ends ldo_top

@@ -1,0 +1,42 @@
+Design failures and their fixes
+===============================
+
+Each note below is a failure we met while bringing up the first cut, with its cause and fix. The
+figures come from transistor runs of the schematic at the corner named, made with scratch decks
+of the core blocks (ldo_ea, ldo_pa, ldo_buf, ldo_pass) before the whole-chip benches existed,
+unless a note says otherwise.
+
+PSR at 1 kHz fell to 47 dB on ss_cold
+-------------------------------------
+
+The PMOS bias line started as 4/2 devices at 10 uA. On ss_cold their VSG reached 1.44 V, so the
+first stage's tail sat at 1.36 V with only 0.24 V across its current source, which left it in
+triode. The stage's current then followed VIN and PSR at 1 kHz and 10 mA fell to 47 dB, while the
+other corners gave 54 to 62 dB.
+
+Fix: every device on PB is now 16/1, close to weak inversion at 10 uA, so it stays saturated
+with about 0.15 V across it. PSR at 1 kHz on ss_cold went to 55 dB in the same scratch run.
+
+Output noise of 298 uVrms
+-------------------------
+
+The first whole-chip noise run at tt (``signoff sim`` of the noise bench) gave 298 uVrms from
+10 Hz to 100 kHz against a limit of 80. The per-device summary of the .noise run put 205 uV on
+each device of the error amplifier's NMOS mirror, almost all of it flicker noise. The mirror was
+2/2, and the first stage had 20 kOhm of source degeneration, which lowered its gm and so raised
+the mirror's noise referred to the input.
+
+Fix: the degeneration is gone, the mirror is 16/8, and the slow path's strength is now set by
+a common-source stage run at 2.5 uA with a low gm instead. Every NMOS mirror on NB and in the
+parallel amplifier moved to L = 4. The same bench then gave 41 uVrms.
+
+Low first-stage gain after the noise fix
+----------------------------------------
+
+The first try at a long mirror was 4/8. Its VGS of 0.8 V left the input pair about 0.2 V of
+VSD on ff_hot, so the stage's gain fell to about 20. VOUT sat 4.5 mV low, and PSR at 1 kHz and
+10 mA fell to 44 dB on ff_hot and ss_hot.
+
+Fix: the mirror is 16/8 (VGS near 0.65 V), and the input pair is 40/2 a side, split in halves
+for a common-centroid layout. PSR at 1 kHz went to 69 to 73 dB at the four corners, and VOUT to
+within 0.5 mV of 1.2 V.

@@ -1,0 +1,29 @@
+# Test controller: gate netlist, Icarus bench and transistor-level smoke run
+
+CTRL_BUILD := build/ctrl
+CTRL_LIBERTY := /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_CELLS := /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CTRL_INSTANCE := xchip.xctrl
+
+.PHONY: ctrl-netlist logic ctrl-smoke
+
+ctrl-netlist: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset
+
+# abc can hang without a writable TMPDIR and a known TERM
+$(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v &: rtl/ldo_ctrl.sv synth/ldo_ctrl.ys $(CTRL_LIBERTY)
+	@command -v yosys >/dev/null 2>&1 || { echo "ctrl-netlist: yosys not found" >&2; exit 1; }
+	@mkdir -p $(CTRL_BUILD)
+	rm -f $(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v
+	TMPDIR=/tmp TERM=xterm yosys -q -l $(CTRL_BUILD)/yosys.log -s synth/ldo_ctrl.ys
+
+$(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset &: $(CTRL_BUILD)/ldo_ctrl.json scripts/ctrl_netlist.py $(CTRL_CELLS)
+	python3 scripts/ctrl_netlist.py $(CTRL_BUILD)/ldo_ctrl.json -o $(CTRL_BUILD)/ldo_ctrl.spice \
+		--cells $(CTRL_CELLS) --nodeset $(CTRL_BUILD)/ldo_ctrl_reset.nodeset --instance $(CTRL_INSTANCE)
+
+logic:
+	@command -v iverilog >/dev/null 2>&1 || { echo "logic: iverilog not found" >&2; exit 1; }
+	bash tests/logic/run.sh
+
+ctrl-smoke: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset tests/logic/gate_smoke.sp scripts/frames.py
+	@command -v ngspice >/dev/null 2>&1 || { echo "ctrl-smoke: ngspice not found" >&2; exit 1; }
+	bash tests/logic/gate_smoke.sh

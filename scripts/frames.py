@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+"""ngspice TCLK and TDI sources for a list of test-controller frames.
+
+Items, in order on the wire:
+  good:CH:RUN:TEST      frame with the key, channel CH (0 to 3), sink-run and test-mode bits
+  exit                  good:0:0:0
+  wrongkey:KEY[:CH:RUN:TEST]   frame with another 4-bit key (MSB first), by default 0:0:1
+  cut:N[:CH:RUN:TEST]   the first N bits (1 to 8) of a frame, by default 0:0:1
+  idle:N                N zeros
+  bits:B...             raw bits, for stray edges
+
+Zeros are added ahead of each frame item so that its start bit follows at least --gap zeros.
+"""
+
+import argparse
+import re
+import sys
+
+KEY = "1010"
+FRAME_BITS = 9
+
+# Breakpoints every 40 ps from 0.2 ns before each TCLK edge, four from each PULSE source
+GUARD_STEP = 40e-12
+GUARD_BEFORE = 0.2e-9
+GUARD_SOURCES = 8
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class FrameError(ValueError):
+    pass
+
+
+def parse_time(text):
+    """SPICE-style time such as 250n, 2u or 1e-6, in seconds."""
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)s?", text.strip())
+    if not match:
+        raise FrameError(f"'{text}' is not a time")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def spice_time(seconds):
+    """Time in ns, rounded to 1 ps."""
+    return f"{round(seconds * 1e12) / 1000:.12g}n"
+
+
+def parse_level(text):
+    """A number, or a brace expression that ngspice evaluates (for example {vdd})."""
+    text = text.strip()
+    if re.fullmatch(r"\{[A-Za-z0-9_.+\-*/() ]+\}", text):
+        return text
+    try:
+        return f"{float(text):g}"
+    except ValueError as error:
+        raise FrameError(f"'{text}' is not a level") from error
+
+
+def frame_bits(key, channel, run, test):
+    return "1" + key + format(channel, "02b") + str(run) + str(test)
+
+
+def _integer(text, low, high, what, item):
+    if not re.fullmatch(r"[0-9]+", text) or not low <= int(text) <= high:
+        raise FrameError(f"{item}: {what} must be an integer from {low} to {high}")
+    return int(text)
+
+
+def _fields(fields, item):
+    """CH, RUN and TEST from the rest of an item, 0:0:1 when absent."""
+    if not fields:
+        return 0, 0, 1
+    if len(fields) != 3:
+        raise FrameError(f"{item}: expected CH:RUN:TEST")
+    return (_integer(fields[0], 0, 3, "the channel", item),
+            _integer(fields[1], 0, 1, "sink-run", item),
+            _integer(fields[2], 0, 1, "test mode", item))
+
+
+def parse_item(item):
+    """One item as (bits, is_frame)."""
+    kind, *fields = item.split(":")
+    if kind == "good":
+        if len(fields) != 3:
+            raise FrameError(f"{item}: expected good:CH:RUN:TEST")
+        return frame_bits(KEY, *_fields(fields, item)), True
+    if kind == "exit":
+        if fields:
+            raise FrameError(f"{item}: exit takes no fields")
+        return frame_bits(KEY, 0, 0, 0), True
+    if kind == "wrongkey":
+        if not fields or not re.fullmatch(r"[01]{4}", fields[0]):
+            raise FrameError(f"{item}: expected a 4-bit key such as wrongkey:0110")
+        if fields[0] == KEY:
+            raise FrameError(f"{item}: {KEY} is the right key")
+        return frame_bits(fields[0], *_fields(fields[1:], item)), True
+    if kind == "cut":
+        if not fields:
+            raise FrameError(f"{item}: expected cut:N")
+        length = _integer(fields[0], 1, FRAME_BITS - 1, "the length", item)
+        return frame_bits(KEY, *_fields(fields[1:], item))[:length], True
+    if kind == "idle":
+        if len(fields) != 1:
+            raise FrameError(f"{item}: expected idle:N")
+        return "0" * _integer(fields[0], 0, 100000, "the count", item), False
+    if kind == "bits":
+        if len(fields) != 1 or not re.fullmatch(r"[01]+", fields[0]):
+            raise FrameError(f"{item}: expected bits: followed by 0s and 1s")
+        return fields[0], False
+    raise FrameError(f"unknown item '{item}'")
+
+
+def build_stream(items, gap=8):
+    """The bit stream and, for each frame item, its name and the index of its last bit.
+
+    A cut-off frame's last bit is the one the idle zeros complete, nine bits after its start."""
+    stream = ""
+    frames = []
+    for item in items:
+        bits, is_frame = parse_item(item)
+        if is_frame:
+            zeros = len(stream) - len(stream.rstrip("0"))
+            stream += "0" * max(0, gap - zeros)
+            frames.append((item, len(stream) + FRAME_BITS - 1))
+        stream += bits
+    if frames:
+        stream += "0" * max(0, frames[-1][1] + 1 - len(stream))
+    return stream, frames
+
+
+def guard_lines(period, start):
+    """Sources that only place breakpoints around every TCLK edge.
+
+    ngspice's own step control takes steps of about 1 ns through a clock edge, which is coarser than
+    the flip-flops' hold race (about 0.2 ns after the edge), and then gets shift and count steps
+    wrong. Each PULSE here has corners 40 ps apart and drives only its own resistor."""
+    lines = ["* step guard, breakpoints around each TCLK edge"]
+    number = 0
+    for offset in (0.0, period / 2):
+        for index in range(GUARD_SOURCES):
+            delay = start + offset - GUARD_BEFORE + 4 * index * GUARD_STEP
+            step = spice_time(GUARD_STEP)
+            lines.append(f"VSTEP{number} step{number} 0 PULSE(0 1m {spice_time(delay)} {step} {step} "
+                         f"{step} {spice_time(period)})")
+            lines.append(f"RSTEP{number} step{number} 0 1meg")
+            number += 1
+    return lines
+
+
+def source_text(items, period=250e-9, edge=10e-9, start=2e-6, high="1.8", gap=8,
+                tclk_node="tclk_src", tdi_node="tdi_src", guard=False):
+    """TCLK as PULSE and TDI as PWL, with comments that give each frame's last sampling edge.
+
+    Times are at 50 % of each ramp. Rising TCLK edge k is at start + k * period and samples bit k,
+    and TDI moves to bit k half a period before it."""
+    if not 0 < edge < period / 2:
+        raise FrameError("the edge must be positive and shorter than half the period")
+    if start - period / 2 < edge:
+        raise FrameError("the first rising edge must come at least half a period plus an edge "
+                         "after time zero")
+    if gap < 0:
+        raise FrameError("the gap must not be negative")
+    high = parse_level(str(high))
+    stream, frames = build_stream(items, gap)
+
+    lines = [f"* TCLK and TDI from frames.py: {' '.join(items)}"]
+    for number, (item, last) in enumerate(frames, 1):
+        lines.append(f"* frame {number} {item} last bit at {spice_time(start + last * period)}")
+    lines.append(f"* stream of {len(stream)} bits, last edge at "
+                 f"{spice_time(start + (len(stream) - 1) * period)}")
+
+    lines.append(f"VTCLK {tclk_node} 0 PULSE(0 {high} {spice_time(start - edge / 2)} "
+                 f"{spice_time(edge)} {spice_time(edge)} {spice_time(period / 2 - edge)} "
+                 f"{spice_time(period)})")
+
+    points = [("0", "0")]
+    level = "0"
+    for index, bit in enumerate(stream):
+        if bit != level:
+            middle = start + index * period - period / 2
+            old, new = (("0", high) if bit == "1" else (high, "0"))
+            points.append((spice_time(middle - edge / 2), old))
+            points.append((spice_time(middle + edge / 2), new))
+            level = bit
+    lines.append(f"VTDI {tdi_node} 0 PWL(")
+    lines += [f"+ {time} {value}" for time, value in points]
+    lines.append("+ )")
+    if guard:
+        lines += guard_lines(period, start)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("items", nargs="+")
+    parser.add_argument("--period", default="250n", help="TCLK period (default 250n)")
+    parser.add_argument("--edge", default="10n", help="rise and fall time (default 10n)")
+    parser.add_argument("--start", default="2u", help="first rising TCLK edge (default 2u)")
+    parser.add_argument("--high", default="1.8", help="high level, a number or {expression}")
+    parser.add_argument("--gap", type=int, default=8, help="least zeros ahead of a frame")
+    parser.add_argument("--tclk-node", default="tclk_src")
+    parser.add_argument("--tdi-node", default="tdi_src")
+    parser.add_argument("--step-guard", action="store_true",
+                        help="add breakpoint sources around every TCLK edge for transistor-level runs")
+    parser.add_argument("-o", "--output", help="file to write (default: standard output)")
+    args = parser.parse_args(argv)
+
+    try:
+        text = source_text(args.items, parse_time(args.period), parse_time(args.edge),
+                           parse_time(args.start), args.high, args.gap, args.tclk_node,
+                           args.tdi_node, args.step_guard)
+    except FrameError as error:
+        print(f"frames: error: {error}", file=sys.stderr)
+        return 2
+
+    if args.output:
+        with open(args.output, "w") as handle:
+            handle.write(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
