@@ -1,8 +1,8 @@
-// Test controller of tallrange-ldo. It samples TDI on rising TCLK edges and takes a nine-bit frame
+// The test controller of tallrange-ldo samples TDI on rising TCLK edges and takes a nine-bit frame
 // (start bit, key, channel, sink-run, test mode) whose start bit follows at least eight zeros.
-// A frame with the right key sets test mode, the selected SEL line and the sink clock, and a frame with
-// the test-mode bit low leaves test mode. EN low (rst_n) clears everything at once, and the release is
-// synchronised to TCLK.
+// A frame with the right key enters test mode, with one SEL line and the sink clock set from its
+// bits, or leaves test mode when its test-mode bit is low. EN low (rst_n) clears everything at once,
+// and the release is synchronised to TCLK.
 
 module ldo_ctrl (
     input  logic       tclk,
@@ -16,7 +16,7 @@ module ldo_ctrl (
     localparam logic [3:0] KEY = 4'b1010;
     localparam logic [3:0] IDLE_ZEROS = 4'd8;
     localparam logic [3:0] LAST_BIT = 4'd8;
-    localparam logic [3:0] SINK_HALF_PERIOD = 4'd15;
+    localparam logic [3:0] SINK_COUNT_MAX = 4'd15;
 
     // reset release
     logic [1:0] reset_sync;
@@ -91,7 +91,7 @@ module ldo_ctrl (
             sink_count <= 4'd0;
         end else if (sink_run) begin
             sink_count <= sink_count + 4'd1;
-            if (sink_count == SINK_HALF_PERIOD)
+            if (sink_count == SINK_COUNT_MAX)
                 sink_on <= !sink_on;
         end
 

@@ -1,7 +1,7 @@
 ldo_ctrl gate netlist smoke run at tt, 1.8 V, 27 C
 * Run from the project root by tests/logic/gate_smoke.sh, which writes the TCLK and TDI sources
 * from the frames line below. The checks in the control section assume these times.
-* frames: --period 250n --edge 10n --start 500n --step-guard idle:12 good:1:1:1 idle:27 exit
+* frames: --period 250n --edge 10n --start 500n --step-guard idle:12 good:1:1:1 idle:25 exit
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
