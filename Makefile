@@ -6,11 +6,11 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SYSTEM_FRAMES := idle:12 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:40 good:1:0:1 idle:24 good:2:0:1 idle:24 good:3:1:1 idle:40 exit idle:8
+SYSTEM_FRAMES := idle:12 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:36 good:1:0:1 idle:12 good:2:0:1 idle:12 good:3:1:1 idle:36 exit idle:8
 FRAMES := build/frames/sink.sp build/frames/system.sp
 TT_BENCHES := vout psr loop droop
 
-.PHONY: all tools kit frames test pytest logic signoff ldo-tt clean
+.PHONY: all tools kit frames test pytest signoff ldo-tt clean
 
 all: ctrl-netlist frames
 
@@ -33,11 +33,11 @@ frames: $(FRAMES)
 
 build/frames/sink.sp: scripts/frames.py
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' idle:12 good:3:1:1 idle:8 -o $@
+	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' --step-guard idle:12 good:3:1:1 idle:8 -o $@
 
 build/frames/system.sp: scripts/frames.py
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' $(SYSTEM_FRAMES) -o $@
+	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' --step-guard $(SYSTEM_FRAMES) -o $@
 
 # the whole regulator at typical: VOUT, PSR, phase margin and droop
 ldo-tt: tools kit all
@@ -52,6 +52,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "== pending (signoff/pending): rows, cells and faults not met or not built yet"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

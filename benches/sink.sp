@@ -16,7 +16,7 @@ cext vout 0 10p
 .control
 set num_threads=1
 save i(vin) v(xchip.sink_on) v(xchip.sink_en) v(xchip.xtop.nb) v(xchip.xtop.vrep) v(vout)
-tran 10n 18u
+tran 10n 15.6u
 let isup = -i(vin)
 meas tran t_rise when v(xchip.sink_on)=0.9 rise=1
 meas tran t_fall when v(xchip.sink_on)=0.9 fall=1

@@ -16,7 +16,7 @@ cext vout 0 40p
 .control
 set num_threads=1
 save v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)
-tran 10n 58u
+tran 10n 49.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)

@@ -86,11 +86,16 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - The psr, loop and noise decks seed the controller's flip-flops in their reset state with
        ``.nodeset`` lines generated with its netlist, and give no figure unless every SEL line,
        SINK_ON and SINK_EN is low at the solved point.
-     - Every psr, loop and noise run. The transient benches start with EN low, which resets
-       the controller.
+     - Every psr, loop and noise run, and the row ctrl_reset_at_op on the psr bench. The
+       transient benches start with EN low, which resets the controller.
    * - R11
      - EN tied to VIN at power-up: the controller's flip-flops can power up in test mode and
        nothing clears them, because TCLK never runs.
      - Sinks 5 mA from the output with no key
-     - A power-on reset from VIN is combined with EN to make the controller's reset.
-     - See the README's pending list for its state.
+     - A power-on reset in ``ldo_ea`` holds the controller's reset (RST_N) low until VIN has
+       passed 1.3 to 1.5 V and a further 4 to 10 us, and then follows EN. In scratch runs of the
+       reset circuit alone it handled VIN ramps of up to 200 us at every corner. On the hot
+       corners a slower ramp can release the reset before VIN reaches 1.4 V.
+     - The powerup bench ramps VIN over 10 us with EN tied to it, and the row powerup_test_off
+       holds the sum of the test outputs under 0.16 V. A VIN dip is not covered: the reset does
+       not reliably pulse on a dip to 0.8 V.

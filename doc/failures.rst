@@ -40,3 +40,19 @@ VSD on ff_hot, so the stage's gain fell to about 20. VOUT sat 4.5 mV low, and PS
 Fix: the mirror is 16/8 (VGS near 0.65 V), and the input pair is 40/2 a side, split in halves
 for a common-centroid layout. PSR at 1 kHz went to 69 to 73 dB at the four corners, and VOUT to
 within 0.5 mV of 1.2 V.
+
+Controller gates gave wrong logic in ngspice
+--------------------------------------------
+
+The first transistor-level runs of the controller's gate netlist shifted and counted wrongly:
+frames were taken a few bits early and SINK_ON toggled outside test mode, while the same netlist
+passed the logic bench as gate-level Verilog. With ngspice's default step control the
+simulator steps about 1 ns through a TCLK edge, and the flip-flops' hold margin is about
+0.2 ns, so a flip-flop could take its neighbour's new value. Tighter reltol, trtol or chgtol,
+Gear integration and a 0.25 ns step limit did not cure it.
+
+Fix: ``scripts/frames.py --step-guard`` adds bench sources that only place breakpoints 40 ps
+apart around each TCLK edge, each into its own resistor. With it, every internal net of the
+controller matched the gate-level Verilog at every edge in the smoke run at tt. Every bench that
+clocks the controller (sink and system) uses it. The netlist also gained one clkbuf_4 on TCLK,
+because the pin's 10 ns edges are far slower than the library's characterised range.

@@ -30,7 +30,7 @@ gain, which carries PSR at 1 kHz and the DC accuracy.
 
 | Cell | File | Contents |
 |---|---|---|
-| `ldo_ea` | `cells/ldo_ea.spice` | Bias diode and PMOS bias line, lvt input pair on a long NMOS mirror with CE, common-source stage into VP, Cc from VOUT to VP, enable switches, and the sink's own bias copy NS |
+| `ldo_ea` | `cells/ldo_ea.spice` | Bias diode and PMOS bias line, lvt input pair on a long NMOS mirror with CE, common-source stage into VP, Cc from VOUT to VP, enable switches, the sink's own bias copy NS, and the power-on reset that joins EN to make the controller's reset RST_N |
 | `ldo_pa` | `cells/ldo_pa.spice` | One pfet_01v8_lvt pair whose two halves are mirrored into VP (NMOS sink, NMOS and PMOS source) |
 | `ldo_buf` | `cells/ldo_buf.spice` | nfet_03v3_nvt follower from VP to VG with a 40 uA sink, and the VG pull-up while disabled |
 | `ldo_pass` | `cells/ldo_pass.spice` | pfet_01v8 pass device 800/0.15, res_high_po divider of 12 x 1 kOhm, 10 pF cap_mim_m3_1 load |
@@ -56,7 +56,15 @@ gate netlist, which `make` builds from the RTL into `build/ctrl/`. Every bench i
 | TDI | 1 kOhm, 10 ns edges, idles low | Serial frames |
 | ATEST | 10 pF and 10 MOhm | Analog test pin |
 
+## Results
+
 RESULTS_TABLE
+
+Every figure above comes from the schematic: the blocks' transistor netlists with junction areas
+and estimated wire loads. No block is drawn yet, so nothing is extracted. The rows that are not
+built yet, and the parts of the specification still missing, stand in `signoff/pending`, which CI
+prints. A stretch row is printed and gates nothing.
+
 
 ## Sign-off
 
