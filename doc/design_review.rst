@@ -99,3 +99,41 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - The powerup bench ramps VIN over 10 us with EN tied to it, and the row powerup_test_off
        holds the sum of the test outputs under 0.16 V. A VIN dip is not covered: the reset does
        not reliably pulse on a dip to 0.8 V.
+
+Crossings
+---------
+
+The corners that CI does not run were each run once with ``signoff sim`` and a scratch copy of
+the configuration whose corners were replaced by these crossings, for the vout, psr and loop
+benches. Every row those benches feed was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VOUT (V)
+     - PSR 1 kHz / 100 kHz (dB)
+     - Least phase margin (deg) / gain margin (dB)
+   * - ff, 1.6 V, 85 C, low R and C
+     - 1.1994 to 1.1996
+     - 63.5 / 34.2
+     - 52.2 / 18.6
+   * - ff, 1.95 V, -40 C, low R and C
+     - 1.1996 to 1.1997
+     - 73.5 / 38.7
+     - 54.1 / 18.2
+   * - ss, 1.6 V, 85 C, low R and C
+     - 1.1995 to 1.1997
+     - 68.7 / 33.8
+     - 50.4 / 17.4
+   * - tt, 1.8 V, 27 C, high R and C
+     - 1.1996 to 1.1997
+     - 72.7 / 32.1
+     - 54.4 / 19.1
+   * - tt, 1.8 V, 27 C, low R and C
+     - 1.1996 to 1.1997
+     - 72.6 / 36.0
+     - 52.0 / 17.7
+
+The least phase margin sits at 0.1 mA and 100 pF at every crossing. The sink, droop, noise,
+startup and block benches have not been run at the crossings.
