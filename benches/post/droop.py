@@ -6,7 +6,7 @@ Usage: droop.py STEP_START_S [RUN_FOLDER]. The step starts at STEP_START_S, as w
 import os
 import sys
 
-from waveform import WaveformError, average, read_wrdata, settle_time
+from waveform import WaveformError, average, read_wrdata, run_folder, settle_time
 
 SETTLE_BAND_V = 12e-3
 
@@ -31,9 +31,8 @@ def main(argv):
     except ValueError:
         print(f"error: step start {argv[1]!r} is not a number of seconds", file=sys.stderr)
         return 2
-    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    folder = run_folder(argv, 2)
     if not folder:
-        print("error: no run folder (give it or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
         wave = read_wrdata(os.path.join(folder, "wave.txt"), ["time", "v(vout)"])

@@ -10,6 +10,8 @@ import math
 import os
 import sys
 
+from waveform import run_folder
+
 
 class LoopDataError(Exception):
     pass
@@ -98,9 +100,8 @@ def margins(freqs, gains):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    folder = run_folder(argv, 1)
     if not folder:
-        print("error: no run folder (give it or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
         points = read_loop_file(os.path.join(folder, "loop.txt"))

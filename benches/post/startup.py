@@ -3,7 +3,7 @@
 import os
 import sys
 
-from waveform import WaveformError, average, first_crossing, read_wrdata, settle_time
+from waveform import WaveformError, average, first_crossing, read_wrdata, run_folder, settle_time
 
 
 def startup_time(times, enable, vout, band=0.03):
@@ -14,9 +14,8 @@ def startup_time(times, enable, vout, band=0.03):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    folder = run_folder(argv, 1)
     if not folder:
-        print("error: no run folder (give it or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
         wave = read_wrdata(os.path.join(folder, "wave.txt"), ["time", "v(en)", "v(vout)"])

@@ -14,7 +14,7 @@ import os
 import re
 import sys
 
-from waveform import WaveformError, average, read_wrdata
+from waveform import WaveformError, average, read_wrdata, run_folder
 
 VOUT_NOMINAL = 1.2
 VOUT_BAND = 0.03
@@ -131,9 +131,8 @@ def main(argv):
     if len(argv) < 2:
         print("usage: system.py FRAMES_FILE [RUN_FOLDER]", file=sys.stderr)
         return 2
-    folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR")
+    folder = run_folder(argv, 2)
     if not folder:
-        print("error: no run folder (give it or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
         frames = read_frame_times(argv[1])

@@ -1,8 +1,20 @@
 """Reading ngspice wrdata files and timing transients, for the bench post scripts."""
 
 
+import os
+import sys
+
+
 class WaveformError(Exception):
     pass
+
+
+def run_folder(argv, position):
+    """The run folder from argv[position], else from SIGNOFF_DIR; None after a message."""
+    folder = argv[position] if len(argv) > position else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no run folder (give it or set SIGNOFF_DIR)", file=sys.stderr)
+    return folder
 
 
 def read_wrdata(path, names):
