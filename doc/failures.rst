@@ -56,3 +56,24 @@ apart around each TCLK edge, each into its own resistor. With it, every internal
 controller matched the gate-level Verilog at every edge in the smoke run at tt. Every bench that
 clocks the controller (sink and system) uses it. The netlist also gained one clkbuf_4 on TCLK,
 because the pin's 10 ns edges are far slower than the library's characterised range.
+
+Controller frames lost in the whole-chip transient (open)
+---------------------------------------------------------
+
+The system bench at tt, in the CI run that first included it, gave function_ok of 0. VOUT came
+up at 1.1997 V, the wrong-key and cut-off frames were ignored, the frame for channel 0 was taken,
+ATEST followed VOUT within 0.22 mV and the sink steps drooped ATEST by 23.6 mV. The later good
+frames for channels 1, 2 and 3 were never taken. On ss_cold even the bad frames set test outputs,
+and the sink bench there saw SINK_ON toggle at the wrong times. ss_hot and ff_hot passed.
+
+The cause is not settled. The same gate netlist passes the logic bench as gate-level Verilog, and
+the controller alone passed its transistor-level smoke run at tt, so at first we read it as the same
+step-control failure as above, reached later in a longer run or earlier on a slower corner. A
+rising-edge guard three times as long (24 sources, about 3.8 ns) did not fix the sink bench on
+ss_cold, and neither did a delay cell ahead of every D input (scratch run of the controller
+alone on ss_cold, which still took no frame). The kit's cell netlists carry no junction areas, so
+the latch nodes inside the flip-flops have almost no capacitance, and we now suspect those stiff
+nodes rather than the hold race. A 1 fF shunt on every node (ngspice's ``cshunt`` option) made
+the controller alone take both of its frames on ss_cold in a scratch run with the step guard.
+It is not applied to the project yet: the next step is the system and sink benches with it at
+every corner. The rows function_tt, function and sink stand in the pending list until then.
