@@ -75,5 +75,7 @@ alone on ss_cold, which still took no frame). The kit's cell netlists carry no j
 the latch nodes inside the flip-flops have almost no capacitance, and we now suspect those stiff
 nodes rather than the hold race. A 1 fF shunt on every node (ngspice's ``cshunt`` option) made
 the controller alone take both of its frames on ss_cold in a scratch run with the step guard.
-It is not applied to the project yet: the next step is the system and sink benches with it at
-every corner. The rows function_tt, function and sink stand in the pending list until then.
+With the same option the system bench at tt gave function_ok of 1 (``signoff sim`` on a scratch
+copy of the configuration with ``options = "cshunt=1e-15"`` under ``[spice]``): every check held,
+the droop read 23.6 mV and channel 3 read a sink current of 4.63 mA. It is not applied to the
+project yet: the next step is the system and sink benches with it at every corner, then CI. The rows function_tt, function and sink stand in the pending list until then.
