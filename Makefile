@@ -31,11 +31,11 @@ kit:
 # TCLK and TDI sources of the test-mode benches
 frames: $(FRAMES)
 
-build/frames/sink.sp: scripts/frames.py
+build/frames/sink.sp: scripts/frames.py Makefile
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' --step-guard idle:12 good:3:1:1 idle:8 -o $@
 
-build/frames/system.sp: scripts/frames.py
+build/frames/system.sp: scripts/frames.py Makefile
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' --step-guard $(SYSTEM_FRAMES) -o $@
 

@@ -79,3 +79,24 @@ With the same option the system bench at tt gave function_ok of 1 (``signoff sim
 copy of the configuration with ``options = "cshunt=1e-15"`` under ``[spice]``): every check held,
 the droop read 23.6 mV and channel 3 read a sink current of 4.63 mA. It is not applied to the
 project yet: the next step is the system and sink benches with it at every corner, then CI. The rows function_tt, function and sink stand in the pending list until then.
+
+Power-on reset released early after a quick power cycle
+-------------------------------------------------------
+
+In scratch runs of the reset circuit alone, switching VIN off and on again within 100 us failed on
+ss_cold. The gates of the level detector's mirror held about 0.6 V for tens of microseconds
+after VIN fell, so the next ramp started as "good" and the reset was never asserted.
+
+Fix: an lvt diode from the mirror gate to VIN drains that node when VIN drops, and a 72 fF MIM
+capacitor from VIN to the detector node holds it high during any fast ramp. Re-ramps after 1, 10
+and 100 us at 0 V then passed at all four corners in the same scratch runs.
+
+Sink bias line dipped as the sink switched on
+---------------------------------------------
+
+In the sink's block bench at tt, closing the source switch pulled the mirror's channel charge
+from NS and dipped it by about 36 mV with the unit diode alone, which would make a wrong current
+step. Fix: a 10 pF MIM reservoir on NS, placed over the mirror, brings the dip to 14 to 29 mV at
+the four corners (``signoff sim`` of ``sink_block``). Going much lower needs a buffered mirror
+gate. The price is that NS, now about 18 pF, takes about 1.5 us to charge from the core's 10 uA
+when test mode starts.

@@ -8,8 +8,9 @@ at least 24 dB at 100 kHz and 10 mA at the worst corner.
 The loop uses a loop-gain stabilizer after "Ultra-Low Power Quadrature LO-Generator" (Shin et al.,
 Section II.B and II.C). A one-stage parallel amplifier, driven from a second reference VREF2, adds
 its current at the error amplifier's output node VP. Near crossover the loop gain is the parallel
-amplifier's alone, so crossover stays near 1.5 MHz from 0.1 to 10 mA while the pass pole moves by
-a decade. Below about 150 kHz the two-stage error amplifier takes over and multiplies the loop
+amplifier's alone, so crossover stays between 1.2 and 1.6 MHz from 0.1 to 10 mA and 20 to 100 pF
+at every corner (loop bench, CI run of commit 6db8048, schematic) while the pass pole moves by a
+decade. Below about 150 kHz the two-stage error amplifier takes over and multiplies the loop
 gain, which carries PSR at 1 kHz and the DC accuracy.
 
 ```
