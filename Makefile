@@ -12,13 +12,14 @@ TT_BENCHES := vout psr loop droop
 
 .PHONY: all tools kit frames test pytest signoff ldo-tt clean
 
-all: ctrl-netlist frames
+all: kit ctrl-netlist frames layout-draw
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # tool and kit checks
 tools:
-	@for tool in ngspice yosys iverilog vvp $(SIGNOFF) $(PYTHON); do \
+	@for tool in ngspice yosys iverilog vvp magic netgen klayout $(SIGNOFF) $(PYTHON); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool not found on PATH" >&2; exit 1; }; \
 	done
 
@@ -33,11 +34,11 @@ frames: $(FRAMES)
 
 build/frames/sink.sp: scripts/frames.py Makefile
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' --step-guard idle:12 good:3:1:1 idle:8 -o $@
+	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' idle:12 good:3:1:1 idle:8 -o $@
 
 build/frames/system.sp: scripts/frames.py Makefile
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' --step-guard $(SYSTEM_FRAMES) -o $@
+	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' $(SYSTEM_FRAMES) -o $@
 
 # the whole regulator at typical: VOUT, PSR, phase margin and droop
 ldo-tt: tools kit all

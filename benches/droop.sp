@@ -1,6 +1,7 @@
 * droop: load step from 1 to 10 mA in 1 us at {cload}
 .include ../cells/ldo_chip.spice
 .include pins.inc
+.include load.inc
 .include idle.inc
 
 vin vin 0 {vdd}
@@ -8,7 +9,8 @@ ven en_src 0 pwl(0 0 0.5u 0 0.51u {vdd})
 ren en_src en 1k
 
 xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
-iload vout 0 pwl(0 1m 30u 1m 31u 10m)
+vload lset 0 pwl(0 1 30u 1 31u 10)
+xload vout 0 lset follow_load
 cext vout 0 {cload-10p}
 
 .control

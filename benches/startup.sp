@@ -1,6 +1,7 @@
 * startup: enable to VOUT settled within 3 %, at {iload} and {cload}
 .include ../cells/ldo_chip.spice
 .include pins.inc
+.include load.inc
 .include idle.inc
 
 vin vin 0 {vdd}
@@ -8,7 +9,8 @@ ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en_src en 1k
 
 xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
-iload vout 0 {iload}
+vload lset 0 {1000*iload}
+xload vout 0 lset follow_load
 cext vout 0 {cload-10p}
 
 .control

@@ -2,6 +2,7 @@
 .include ../cells/ldo_chip.spice
 .include ../build/frames/system.sp
 .include pins.inc
+.include load.inc
 
 vin vin 0 {vdd}
 ven en_src 0 pwl(0 0 0.5u 0 0.51u {vdd})
@@ -10,13 +11,15 @@ rtclk tclk_src tclk 1k
 rtdi tdi_src tdi 1k
 
 xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
-iload vout 0 1m
+vload lset 0 1
+xload vout 0 lset follow_load
 cext vout 0 40p
 
 .control
 set num_threads=1
 save v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)
-tran 10n 49.5u
+* 1 ns step ceiling: with 2.5 ns or more the controller's latches lose state at clock edges
+tran 10n 49.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)

@@ -1,10 +1,11 @@
-* vout: output voltage after enable at {iload}
+* vout: output voltage at {iload}, operating point with the controller in reset
 .include ../cells/ldo_chip.spice
+.include ../build/ctrl/ldo_ctrl_reset.nodeset
 .include pins.inc
 .include idle.inc
 
 vin vin 0 {vdd}
-ven en_src 0 pwl(0 0 0.5u 0 0.51u {vdd})
+ven en_src 0 {vdd}
 ren en_src en 1k
 
 xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
@@ -13,32 +14,21 @@ cext vout 0 10p
 
 .control
 set num_threads=1
-save v(vout) v(xchip.xtop.vp) v(xchip.xtop.vg) v(vin)
-save @m.xchip.xtop.xea.xmcs.msky130_fd_pr__nfet_01v8[vds] @m.xchip.xtop.xea.xmcs.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xchip.xtop.xpa.xmob.msky130_fd_pr__nfet_01v8[vds] @m.xchip.xtop.xpa.xmob.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xchip.xtop.xea.xmpu.msky130_fd_pr__pfet_01v8[vds] @m.xchip.xtop.xea.xmpu.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xchip.xtop.xpa.xmoa.msky130_fd_pr__pfet_01v8[vds] @m.xchip.xtop.xpa.xmoa.msky130_fd_pr__pfet_01v8[vdsat]
-tran 20n 10u
-meas tran vout_avg avg v(vout) from=8u to=10u
-meas tran vp_avg avg v(xchip.xtop.vp) from=8u to=10u
-meas tran vg_avg avg v(xchip.xtop.vg) from=8u to=10u
+op
 
-* saturation margin of the four devices on VP, VDS less VDSAT
-let sat_cs = abs(@m.xchip.xtop.xea.xmcs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchip.xtop.xea.xmcs.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_pa_n = abs(@m.xchip.xtop.xpa.xmob.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchip.xtop.xpa.xmob.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_pu = abs(@m.xchip.xtop.xea.xmpu.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xchip.xtop.xea.xmpu.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_pa_p = abs(@m.xchip.xtop.xpa.xmoa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xchip.xtop.xpa.xmoa.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran sat_cs_v find sat_cs at=10u
-meas tran sat_pa_n_v find sat_pa_n at=10u
-meas tran sat_pu_v find sat_pu at=10u
-meas tran sat_pa_p_v find sat_pa_p at=10u
-let vp_sat_mv = 1000*min(min(sat_cs_v, sat_pa_n_v), min(sat_pu_v, sat_pa_p_v))
-let vout_v = vout_avg
-let vp_v = vp_avg
-let vg_v = vg_avg
+* test mode must be off at the solved point, else the sink loads the output
+let ctrl_high = abs(v(xchip.sel0)) + abs(v(xchip.sel1)) + abs(v(xchip.sel2)) + abs(v(xchip.sel3)) + abs(v(xchip.sink_on)) + abs(v(xchip.sink_en))
+echo "ctrl_high_v = $&ctrl_high"
+if ctrl_high > 0.2
+  echo "error: the controller's operating point has a test output high"
+else
+
+let vout_v = v(vout)
+let vp_v = v(xchip.xtop.vp)
+let vg_v = v(xchip.xtop.vg)
 echo "vout_v = $&vout_v"
 echo "vp_v = $&vp_v"
 echo "vg_v = $&vg_v"
-echo "vp_sat_mv = $&vp_sat_mv"
+end
 .endc
 .end

@@ -6,8 +6,11 @@ XMT tail PB VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps
 
 * input pair
 * lvt so the tail stays saturated with 0.5 V inputs on a 1.6 V supply
-XMI1 da VREF2 tail VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XMI2 db VFB tail VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+* two halves a side, drawn as A B B A between dummies
+XMI1A da VREF2 tail VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XMI1B da VREF2 tail VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XMI2A db VFB tail VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XMI2B db VFB tail VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * NMOS diodes
 * L of 4 on the mirrors, because their current noise reaches VP directly above 100 kHz
@@ -22,7 +25,4 @@ XMNA pmir da VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=8.58 ps=
 XMPD pmir pmir VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XMOA VP pmir VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=16.58 ps=16.58
 
-* wire estimates
-CWT tail VSS 5f
-CWD pmir VSS 5f
 .ends ldo_pa

@@ -2,11 +2,14 @@
 .subckt ldo_pass VIN VSS VG VOUT VFB
 
 * pass device
-* 800/0.15 keeps VG above 0.4 V at 10 mA on ss_cold and leaves 6 mS at 0.2 mA for the pass pole
+* 800/0.15 keeps VG above 0.4 V at 10 mA on ss_cold
+* At the least load it runs in weak inversion with 2.4 to 4.4 mS, so the light-load pass pole sits
+* 3.4 times crossover at 100 pF on ss_hot
 XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=232 as=232 pd=846 ps=846
 
 * divider, 12 unit resistors of 1 kOhm
-* 7 over 5 sets VOUT = 1.2 V from VFB = 0.5 V and bleeds 100 uA, so the pass device never carries less than 0.2 mA
+* 7 over 5 sets VOUT = 1.2 V from VFB = 0.5 V and bleeds 86 to 100 uA, so the pass device carries
+* at least 0.186 mA (0.1 mA load on ss_hot, high resistance)
 XRT1 VOUT t1 VSS sky130_fd_pr__res_high_po w=2 l=4.92
 XRT2 t1 t2 VSS sky130_fd_pr__res_high_po w=2 l=4.92
 XRT3 t2 t3 VSS sky130_fd_pr__res_high_po w=2 l=4.92

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification
 and the plan. Each finding below came with a concrete failing case. The table gives the fix that
 went into the plan and the bench or run that covers it, with its result so far. A second reading
-of the plan against the specification added the cases R10 and R11.
+of the plan against the specification added the cases R10 and R11, and a review of the first cut
+with an operating-point audit of every core device added DR10 to DR13.
 
 Results name the run that made them. "Schematic" means the transistor netlists of the blocks with
 junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signoff run`` on
@@ -25,8 +26,9 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - Blocks vout, pm, psr, startup
      - ``ldo_pa`` mirrors both halves of its pair into VP (an NMOS mirror sinks, an NMOS and
        PMOS mirror pair sources), so VP can swing from about 0.15 V to VIN less 0.15 V.
-     - The vout bench prints ``vp_sat_mv``, the least VDS less VDSAT of the four devices on VP.
-       See the README's results table for every corner.
+     - The ``vp_margin`` bench prints ``vp_sat_mv``, the least VDS less VDSAT of the four devices
+       on VP. It needs device names, so it runs on the schematic core (``signoff sim ... vp_margin
+       --schematic``): 244.6 mV at 10 mA on ss_cold.
    * - DR2
      - The phase budget did not close at 0.1 mA and 100 pF.
      - Blocks pm
@@ -77,7 +79,8 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
    * - DR9
      - CI would take 35 to 55 minutes.
      - Misses the 30-minute aim
-     - A vout bench of 10 us of transient, TCLK at 4 MHz, and a fault on a short row.
+     - The vout bench is an operating point with the controller's reset nodesets, TCLK is 4 MHz,
+       and faults aim at short rows or LVS.
      - The CI log's time for each configuration, recorded in the README.
    * - R10
      - The AC and noise benches start from an operating point in which nothing has reset the
@@ -92,13 +95,47 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - EN tied to VIN at power-up: the controller's flip-flops can power up in test mode and
        nothing clears them, because TCLK never runs.
      - Sinks 5 mA from the output with no key
-     - A power-on reset in ``ldo_ea`` holds the controller's reset (RST_N) low until VIN has
+     - A power-on reset (now the cell ``ldo_por``) holds the controller's reset (RST_N) low until VIN has
        passed 1.3 to 1.5 V and a further 4 to 10 us, and then follows EN. In scratch runs of the
        reset circuit alone it handled VIN ramps of up to 200 us at every corner. On the hot
        corners a slower ramp can release the reset before VIN reaches 1.4 V.
      - The powerup bench ramps VIN over 10 us with EN tied to it, and the row powerup_test_off
-       holds the sum of the test outputs under 0.16 V. A VIN dip is not covered: the reset does
-       not reliably pulse on a dip to 0.8 V.
+       holds the sum of the test outputs under 0.16 V. The dip is covered by DR11's bench.
+   * - DR10
+     - The power-up row passed with the power-on reset removed, because ngspice brings every
+       flip-flop up in its reset state, and the release time was held by no row.
+     - R11's function had no check that could fail
+     - The powerup bench starts the flip-flops in a test-mode state from ``.ic`` lines generated
+       with the netlist, ramps VIN from 1.0 V where the cells hold state, and requires every
+       test output to clear. The row powerup_release holds the release to 2 to 12 us after the
+       level trip. The fault rst_tied_to_en ties RST_N to EN.
+     - Powerup bench (``signoff sim``, before the final CI run): release 5.07, 7.33, 8.26 and
+       4.60 us after the trip at tt, ss_cold, ss_hot and ff_hot, every test output cleared from
+       a start of 6 V summed. With the fault the release is never found and both powerup rows
+       fail at tt and ss_cold.
+   * - DR11
+     - The power-on reset sat inside the drawn core, beside the input pair, and its ramps and
+       dips could only be run on the whole chip.
+     - Layout risk, and cases too slow to run
+     - The reset is its own schematic cell ``ldo_por`` with a block bench, ``por_block``, for a
+       1 ms ramp, a 10 us ramp and a dip to 0.8 V for 10 us.
+     - ``por_block`` at the four corners (``signoff sim``): release 9.4 to 16.8 us after the
+       trip on the 1 ms ramp and 4.4 to 8.1 us on the 10 us ramp. The dip resets the controller
+       at tt, ss_cold and ff_hot but not on ss_hot, which stays open (see the design failure
+       notes and the pending list).
+   * - DR12
+     - At 0.1 mA on ss_hot the pass device carries 0.186 mA in weak inversion with 2.44 mS,
+       so the pass pole sits 3.4 times crossover at 100 pF, not the plan's three.
+     - Phase margin after extraction
+     - The sizing comments give the measured figures. No change to the divider yet.
+     - Loop bench at 0.1 mA and 100 pF on the extracted core: 53.1 degrees on ss_hot
+       (``signoff sim`` before the final CI run). The CI run covers every corner.
+   * - DR13
+     - The pass device is near triode at ff, 1.6 V, 85 C, 10 mA (VSD less VDSAT 100 mV, gm/gds
+       4.7).
+     - PSR margin at a crossing outside CI
+     - None needed now. PSR there was 34.2 dB at 100 kHz on the schematic.
+     - The psr bench at that crossing with the core extracted has not been run yet.
 
 Crossings
 ---------

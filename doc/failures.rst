@@ -57,8 +57,8 @@ controller matched the gate-level Verilog at every edge in the smoke run at tt. 
 clocks the controller (sink and system) uses it. The netlist also gained one clkbuf_4 on TCLK,
 because the pin's 10 ns edges are far slower than the library's characterised range.
 
-Controller frames lost in the whole-chip transient (open)
----------------------------------------------------------
+Controller frames lost in the whole-chip transient
+--------------------------------------------------
 
 The system bench at tt, in the CI run that first included it, gave function_ok of 0. VOUT came
 up at 1.1997 V, the wrong-key and cut-off frames were ignored, the frame for channel 0 was taken,
@@ -66,19 +66,33 @@ ATEST followed VOUT within 0.22 mV and the sink steps drooped ATEST by 23.6 mV. 
 frames for channels 1, 2 and 3 were never taken. On ss_cold even the bad frames set test outputs,
 and the sink bench there saw SINK_ON toggle at the wrong times. ss_hot and ff_hot passed.
 
-The cause is not settled. The same gate netlist passes the logic bench as gate-level Verilog, and
-the controller alone passed its transistor-level smoke run at tt, so at first we read it as the same
-step-control failure as above, reached later in a longer run or earlier on a slower corner. A
-rising-edge guard three times as long (24 sources, about 3.8 ns) did not fix the sink bench on
-ss_cold, and neither did a delay cell ahead of every D input (scratch run of the controller
-alone on ss_cold, which still took no frame). The kit's cell netlists carry no junction areas, so
-the latch nodes inside the flip-flops have almost no capacitance, and we now suspect those stiff
-nodes rather than the hold race. A 1 fF shunt on every node (ngspice's ``cshunt`` option) made
-the controller alone take both of its frames on ss_cold in a scratch run with the step guard.
-With the same option the system bench at tt gave function_ok of 1 (``signoff sim`` on a scratch
-copy of the configuration with ``options = "cshunt=1e-15"`` under ``[spice]``): every check held,
-the droop read 23.6 mV and channel 3 read a sink current of 4.63 mA. It is not applied to the
-project yet: the next step is the system and sink benches with it at every corner, then CI. The rows function_tt, function and sink stand in the pending list until then.
+The cause was the controller's netlist, not its logic. The kit's cell netlists carry no junction
+areas, so the latch nodes inside the flip-flops had almost no capacitance, and ngspice's steps
+through a clock edge left them in the wrong state. We went through three fixes in scratch and
+``signoff sim`` runs:
+
+1. Junction areas on every device of our own copy of each cell, and a wire load on every net of
+   the gate netlist, with the step guard removed. The controller alone then passed its smoke run
+   at tt, but in the whole-chip system bench, with its 10 ns step, the synchronised reset fell back
+   low at falling TCLK edges and no frame was taken.
+2. A 1 ns ceiling on the time step of the system and sink benches (the smoke run's step). The
+   system bench at tt then took the frames for channels 0, 1 and 2 but not the one for channel 3,
+   and on ss_cold it took none. A 2.5 ns ceiling, or Gear integration with the 10 ns step, did not
+   help.
+3. A 1 fF load on every inner net of each cell as well, an estimate of its li1 and poly wiring.
+   The sink bench on ss_cold then read 4.48 mA with a 1.75 us edge, and the system bench passed
+   on ss_cold, but at tt no frame was taken. A debug run at tt showed the zero counter of the
+   framing logic going from 2 back to 1: bit 1 took its neighbour's new value, a hold race on the
+   shortest path between two flip-flops (bit 0 through two gates into bit 1).
+4. A dlygate4sd3_1 ahead of every flip-flop's D input, placed by ``scripts/ctrl_netlist.py``, the
+   delay that a hold repair would add. The system bench then gave function_ok of 1 at tt, ss_cold
+   and ss_hot, and the sink bench read 4.66 mA at tt (``signoff sim``, before the final CI run).
+
+The controller alone in its smoke run at tt (``make ctrl-smoke``) still gives SINK_ON one TCLK
+cycle short (3.75 us against 4 us) with these loads, while the sink bench holds it for 4 us. That
+run is not part of CI and stays on the pending list.
+
+The step guard of ``scripts/frames.py`` is no longer used by any bench.
 
 Power-on reset released early after a quick power cycle
 -------------------------------------------------------
@@ -100,3 +114,21 @@ step. Fix: a 10 pF MIM reservoir on NS, placed over the mirror, brings the dip t
 the four corners (``signoff sim`` of ``sink_block``). Going much lower needs a buffered mirror
 gate. The price is that NS, now about 18 pF, takes about 1.5 us to charge from the core's 10 uA
 when test mode starts.
+
+Power-on reset missed a VIN dip on ss_hot (open)
+------------------------------------------------
+
+In the reset's block bench (``signoff sim`` of ``por_block``), VIN dips from full level to 0.8 V for
+10 us with 1 us edges. At tt, ss_cold and ff_hot the reset is asserted (RST_N falls to within 5 mV
+of ground) and released again afterwards. On ss_hot RST_N simply follows VIN down to 0.8 V and is
+never asserted. In scratch copies of the same run on ss_hot a 10 us dip to 0.6 V or to 0.4 V was
+missed as well, while a dip to 0.8 V held for 40 us did assert it.
+
+The cause is the mirror gate sx. Its discharge diode to VIN only takes it down to about 0.55 V
+within the dip, and at 85 C on ss the mirror still sinks more at that gate voltage than the lvt
+pull-up can source at 0.8 V, so det stays below 40 mV and good stays high throughout.
+
+Fix (not made yet): sx needs a path to VSS that empties the mirror gates within about a
+microsecond once the stack stops conducting, sized together with the rising trip that it moves,
+or the pull-up on det must be stronger at low VIN. Until then a brown-out on ss_hot can upset
+the flip-flops without a reset. The dip stays on the pending list as por-brownout.

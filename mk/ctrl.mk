@@ -1,24 +1,25 @@
 # Test controller: gate netlist, Icarus bench and transistor-level smoke run
 
 CTRL_BUILD := build/ctrl
-CTRL_LIBERTY := /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-CTRL_CELLS := /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CTRL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CTRL_INSTANCE := xchip.xctrl
 
 .PHONY: ctrl-netlist logic ctrl-smoke
 
-ctrl-netlist: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset
+ctrl-netlist: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic
 
 # abc can hang without a writable TMPDIR and a known TERM
-$(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v &: rtl/ldo_ctrl.sv synth/ldo_ctrl.ys $(CTRL_LIBERTY)
+$(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v &: rtl/ldo_ctrl.sv synth/ldo_ctrl.tcl $(CTRL_LIBERTY)
 	@command -v yosys >/dev/null 2>&1 || { echo "ctrl-netlist: yosys not found" >&2; exit 1; }
 	@mkdir -p $(CTRL_BUILD)
 	rm -f $(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v
-	TMPDIR=/tmp TERM=xterm yosys -q -l $(CTRL_BUILD)/yosys.log -s synth/ldo_ctrl.ys
+	TMPDIR=/tmp TERM=xterm yosys -q -l $(CTRL_BUILD)/yosys.log -c synth/ldo_ctrl.tcl
 
-$(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset &: $(CTRL_BUILD)/ldo_ctrl.json scripts/ctrl_netlist.py $(CTRL_CELLS)
+$(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic &: $(CTRL_BUILD)/ldo_ctrl.json scripts/ctrl_netlist.py $(CTRL_CELLS)
 	python3 scripts/ctrl_netlist.py $(CTRL_BUILD)/ldo_ctrl.json -o $(CTRL_BUILD)/ldo_ctrl.spice \
-		--cells $(CTRL_CELLS) --nodeset $(CTRL_BUILD)/ldo_ctrl_reset.nodeset --instance $(CTRL_INSTANCE)
+		--cells $(CTRL_CELLS) --hold-buffer sky130_fd_sc_hd__dlygate4sd3_1 --nodeset $(CTRL_BUILD)/ldo_ctrl_reset.nodeset --instance $(CTRL_INSTANCE) \
+		--test-state-ic $(CTRL_BUILD)/ldo_ctrl_test_state.ic
 
 logic:
 	@command -v iverilog >/dev/null 2>&1 || { echo "logic: iverilog not found" >&2; exit 1; }

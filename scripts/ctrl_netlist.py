@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Turns the yosys JSON netlist of ldo_ctrl into a SPICE subcircuit of sky130_fd_sc_hd cells."""
+"""Turns the yosys JSON netlist of ldo_ctrl into a SPICE subcircuit of sky130_fd_sc_hd cells.
+
+The kit's cell netlists carry no junction areas, so the latch nodes inside its flip-flops have
+almost no capacitance and ngspice transients of them give wrong logic. Every cell used is written
+again under the top's name (ldo_ctrl__dfrtp_1 for sky130_fd_sc_hd__dfrtp_1) with as, ad, ps and pd
+on each MOSFET, and every net of the gate netlist gets an estimated wire load."""
 
 import argparse
 import json
@@ -21,7 +26,26 @@ RESET_NODES = {
     for drive in (1, 2, 4)
 }
 RESET_Q = {cell: 0.0 for cell in RESET_NODES}
-SEQUENTIAL = re.compile(r"__(df|dl|sdf|edf)")
+
+# Test-mode start for the power-up bench: Q high, so every latch node takes the inverse of its
+# reset level
+TEST_NODES = {cell: {node: 1.0 - level for node, level in nodes.items()}
+              for cell, nodes in RESET_NODES.items()}
+TEST_Q = {cell: 1.0 - level for cell, level in RESET_Q.items()}
+SEQUENTIAL = re.compile(r"__(df|dl[xr]|dlclkp|sdf|edf)")
+
+# junction estimate, as in the analog blocks: one contacted diffusion 0.29 um long a side
+DIFFUSION_UM = 0.29
+MOSFET = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+$")
+KIT_PREFIX = "sky130_fd_sc_hd__"
+
+# wire load estimate for a placed block of about a hundred cells: a fixed part and a part a pin
+WIRE_BASE_F = 1e-15
+WIRE_PIN_F = 0.5e-15
+
+# Inner nets of a cell (its li1 and poly wiring) get this estimate too. With junction areas
+# alone the flip-flops still lost state at clock edges in whole-chip transients on ss_cold.
+INNER_WIRE_F = 1e-15
 
 
 class NetlistError(Exception):
@@ -33,8 +57,8 @@ def default_cell_library():
     return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def read_cell_pins(path):
-    """Pin order of every .subckt in a SPICE file, continuation lines included."""
+def read_cells(path):
+    """Pin order and device lines of every .subckt in a SPICE file, continuation lines joined."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -47,14 +71,92 @@ def read_cell_pins(path):
         else:
             lines.append(line)
 
-    pins = {}
+    cells = {}
+    current = None
     for line in lines:
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt":
-            pins[fields[1]] = [field for field in fields[2:] if "=" not in field]
-    if not pins:
+            current = fields[1]
+            cells[current] = ([field for field in fields[2:] if "=" not in field], [])
+        elif fields and fields[0].lower() == ".ends":
+            current = None
+        elif current and fields and not fields[0].startswith("*"):
+            cells[current][1].append(line.strip())
+    if not cells:
         raise NetlistError(f"no .subckt found in the cell library {path}")
-    return pins
+    return cells
+
+
+def read_cell_pins(path):
+    """Pin order of every .subckt in a SPICE file."""
+    return {name: pins for name, (pins, _) in read_cells(path).items()}
+
+
+def spice_number(text):
+    """A SPICE value such as 420000u or 1e+06u as a plain float."""
+    match = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", text)
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6, "g": 1e9}
+    if not match or match.group(2).lower() not in scale:
+        raise NetlistError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * scale[match.group(2).lower()]
+
+
+def with_junctions(line, cell):
+    """A device line with as, ad, ps and pd from its width, in um as the kit's models take them."""
+    fields = line.split()
+    models = [index for index, field in enumerate(fields) if MOSFET.match(field)]
+    if not models:
+        return line
+    params = dict(field.split("=", 1) for field in fields[models[0] + 1:] if "=" in field)
+    if "w" not in params:
+        raise NetlistError(f"{cell}: device {fields[0]} has no width")
+    if any(key in params for key in ("as", "ad", "ps", "pd")):
+        return line
+    width = spice_number(params["w"])
+    area = f"{width * DIFFUSION_UM:.6g}"
+    perimeter = f"{width + 2 * DIFFUSION_UM:.6g}"
+    return f"{line} ad={area} as={area} pd={perimeter} ps={perimeter}"
+
+
+def inner_loads(pins, devices):
+    """One capacitor to VGND on every net of a cell that is not one of its pins."""
+    inner = []
+    for device in devices:
+        for node in device.split()[1:]:
+            if "=" in node or node.startswith("sky130_"):
+                break
+            if node not in pins and node not in inner:
+                inner.append(node)
+    return [f"ci_{spice_name(node)} {node} VGND {INNER_WIRE_F * 1e15:g}f" for node in inner]
+
+
+def add_hold_buffers(module, buffer):
+    """A buffer cell ahead of every flip-flop's D input.
+
+    The flip-flops share one clock net, so the shortest paths between them (a counter bit through
+    two gates to its neighbour) race the hold time of the next flop. In whole-chip transients at
+    tt such a race lost counter bits, so every D input gets the delay a hold repair would add."""
+    cells = module["cells"]
+    used = [bit for entry in module["ports"].values() for bit in entry.get("bits", [])]
+    used += [bit for entry in module["netnames"].values() for bit in entry.get("bits", [])]
+    used += [bit for entry in cells.values()
+             for bits in entry.get("connections", {}).values() for bit in bits]
+    next_bit = 1 + max([bit for bit in used if isinstance(bit, int)], default=1)
+    for name in sorted(cells):
+        entry = cells[name]
+        if not SEQUENTIAL.search(str(entry.get("type"))):
+            continue
+        connections = entry.get("connections", {})
+        if "D" not in connections:
+            raise NetlistError(f"flip-flop {name} has no D input")
+        hold = f"hold_{name}"
+        if hold in cells:
+            raise NetlistError(f"cell name {hold} is used twice")
+        cells[hold] = {"type": buffer, "connections": {"A": connections["D"], "X": [next_bit]}}
+        connections["D"] = [next_bit]
+        next_bit += 1
+    return module
 
 
 def load_module(path, top):
@@ -179,30 +281,69 @@ class Netlist:
                     raise NetlistError(f"pin {pin} of cell {cell} ({kind}) is not connected")
             self.instances.append((instance, kind, nodes, dict(zip(pins, nodes))))
 
-    def spice(self, source, creator):
+    def local_name(self, kind):
+        """Name of this netlist's copy of a kit cell."""
+        short = kind[len(KIT_PREFIX):] if kind.startswith(KIT_PREFIX) else kind
+        return f"{self.top}__{short}"
+
+    def wire_loads(self):
+        """One capacitor to VGND on every net but the rails, sized by its pin count."""
+        pins = {}
+        for name in self.ports:
+            pins[name] = pins.get(name, 0) + 1
+        for _, _, nodes, _ in self.instances:
+            for node in nodes:
+                if node not in ("VPWR", "VGND"):
+                    pins[node] = pins.get(node, 0) + 1
+        return [f"cw_{net} {net} VGND {(WIRE_BASE_F + WIRE_PIN_F * count) * 1e15:g}f"
+                for net, count in pins.items()]
+
+    def spice(self, source, creator, cells):
         lines = [
             f"* Generated by scripts/ctrl_netlist.py from {source} ({creator}), do not edit",
-            "* Cells are sky130_fd_sc_hd subcircuits; the includer loads the kit's cell netlist.",
+            "* Copies of the sky130_fd_sc_hd cells it uses, with junction areas, and a wire load",
+            "* estimate on every net",
             f".subckt {self.top} VPWR VGND {' '.join(self.ports)}",
         ]
-        lines += [f"{instance} {' '.join(nodes)} {kind}" for instance, kind, nodes, _ in self.instances]
+        lines += [f"{instance} {' '.join(nodes)} {self.local_name(kind)}"
+                  for instance, kind, nodes, _ in self.instances]
+        lines.append("* wire loads")
+        lines += self.wire_loads()
         lines.append(f".ends {self.top}")
+
+        for kind in sorted({kind for _, kind, _, _ in self.instances}):
+            pins, devices = cells[kind]
+            if not devices:
+                raise NetlistError(f"cell {kind} has no devices in the cell library")
+            lines.append("")
+            lines.append(f"* {kind} with junction areas")
+            lines.append(f".subckt {self.local_name(kind)} {' '.join(pins)}")
+            lines += [with_junctions(device, kind) for device in devices]
+            lines += inner_loads(pins, devices)
+            lines.append(f".ends {self.local_name(kind)}")
         return "\n".join(lines) + "\n"
 
     def reset_nodesets(self, path, vdd):
         """.nodeset lines that put every flip-flop in its reset state."""
+        return self._state_lines(".nodeset", "reset", RESET_NODES, RESET_Q, path, vdd)
+
+    def test_state_ic(self, path, vdd):
+        """.ic lines that put every flip-flop in the test-mode state, Q high."""
+        return self._state_lines(".ic", "test-mode", TEST_NODES, TEST_Q, path, vdd)
+
+    def _state_lines(self, card, state, nodes, q_levels, path, vdd):
         prefix = f"{path}." if path else ""
         ports = {name.lower() for name in self.ports}
         lines = []
         for instance, kind, _, pins in self.instances:
-            if kind in RESET_NODES:
-                levels = [(f"{instance}.{node}", level) for node, level in RESET_NODES[kind].items()]
+            if kind in nodes:
+                levels = [(f"{instance}.{node}", level) for node, level in nodes[kind].items()]
                 if pins["Q"].lower() not in ports and pins["Q"] not in RAILS:
-                    levels.append((pins["Q"], RESET_Q[kind]))
-                lines.append(".nodeset " + " ".join(
+                    levels.append((pins["Q"], q_levels[kind]))
+                lines.append(f"{card} " + " ".join(
                     f"v({prefix}{node})={level * vdd:g}" for node, level in levels))
             elif SEQUENTIAL.search(kind):
-                raise NetlistError(f"no reset state is known for {instance} ({kind})")
+                raise NetlistError(f"no {state} state is known for {instance} ({kind})")
         if not lines:
             raise NetlistError("the netlist holds no flip-flop to seed")
         return lines
@@ -219,16 +360,26 @@ def main(argv=None):
     parser.add_argument("--instance", default="xchip.xctrl",
                         help="instance path of the subcircuit in the deck (default: xchip.xctrl)")
     parser.add_argument("--vdd", type=float, default=1.8, help="VPWR level for the nodesets (V)")
+    parser.add_argument("--hold-buffer", help="cell to place ahead of every flip-flop's D input")
+    parser.add_argument("--test-state-ic",
+                        help="also write .ic lines that start every flip-flop in test mode (Q high)")
+    parser.add_argument("--test-state-vdd", type=float, default=1.0,
+                        help="VPWR level for the test-state .ic lines, the power-up ramp's start (V)")
     args = parser.parse_args(argv)
 
     try:
         module, creator = load_module(args.json, args.top)
-        cell_pins = read_cell_pins(args.cells or default_cell_library())
-        netlist = Netlist(module, cell_pins, args.top)
-        text = netlist.spice(args.json, creator)
+        if args.hold_buffer:
+            add_hold_buffers(module, args.hold_buffer)
+        cells = read_cells(args.cells or default_cell_library())
+        netlist = Netlist(module, {name: pins for name, (pins, _) in cells.items()}, args.top)
+        text = netlist.spice(args.json, creator, cells)
         nodesets = None
         if args.nodeset:
             nodesets = netlist.reset_nodesets(args.instance, args.vdd)
+        test_state = None
+        if args.test_state_ic:
+            test_state = netlist.test_state_ic(args.instance, args.test_state_vdd)
     except NetlistError as error:
         print(f"ctrl_netlist: error: {error}", file=sys.stderr)
         return 1
@@ -242,6 +393,13 @@ def main(argv=None):
             f"VPWR {args.vdd:g} V",
         ]
         Path(args.nodeset).write_text("\n".join(header + nodesets) + "\n")
+    if test_state is not None:
+        header = [
+            f"* Generated by scripts/ctrl_netlist.py from {args.json}, do not edit",
+            f"* Test-mode state (Q high) of every flip-flop of {args.top} at "
+            f"{args.instance or 'the top level'}, VPWR {args.test_state_vdd:g} V",
+        ]
+        Path(args.test_state_ic).write_text("\n".join(header + test_state) + "\n")
     print(f"ctrl_netlist: {len(netlist.instances)} cells written to {args.output}")
     return 0
 

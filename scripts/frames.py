@@ -19,10 +19,6 @@ import sys
 KEY = "1010"
 FRAME_BITS = 9
 
-# Breakpoints every 40 ps from 0.2 ns before each TCLK edge, four from each PULSE source
-GUARD_STEP = 40e-12
-GUARD_BEFORE = 0.2e-9
-GUARD_SOURCES = 8
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -126,27 +122,8 @@ def build_stream(items, gap=8):
     return stream, frames
 
 
-def guard_lines(period, start):
-    """Sources that only place breakpoints around every TCLK edge.
-
-    ngspice's own step control takes steps of about 1 ns through a clock edge, which is coarser than
-    the flip-flops' hold race (about 0.2 ns after the edge), and then gets shift and count steps
-    wrong. Each PULSE here has corners 40 ps apart and drives only its own resistor."""
-    lines = ["* step guard, breakpoints around each TCLK edge"]
-    number = 0
-    for offset in (0.0, period / 2):
-        for index in range(GUARD_SOURCES):
-            delay = start + offset - GUARD_BEFORE + 4 * index * GUARD_STEP
-            step = spice_time(GUARD_STEP)
-            lines.append(f"VSTEP{number} step{number} 0 PULSE(0 1m {spice_time(delay)} {step} {step} "
-                         f"{step} {spice_time(period)})")
-            lines.append(f"RSTEP{number} step{number} 0 1meg")
-            number += 1
-    return lines
-
-
 def source_text(items, period=250e-9, edge=10e-9, start=2e-6, high="1.8", gap=8,
-                tclk_node="tclk_src", tdi_node="tdi_src", guard=False):
+                tclk_node="tclk_src", tdi_node="tdi_src"):
     """TCLK as PULSE and TDI as PWL, with comments that give each frame's last sampling edge.
 
     Times are at 50 % of each ramp. Rising TCLK edge k is at start + k * period and samples bit k,
@@ -183,8 +160,6 @@ def source_text(items, period=250e-9, edge=10e-9, start=2e-6, high="1.8", gap=8,
     lines.append(f"VTDI {tdi_node} 0 PWL(")
     lines += [f"+ {time} {value}" for time, value in points]
     lines.append("+ )")
-    if guard:
-        lines += guard_lines(period, start)
     return "\n".join(lines) + "\n"
 
 
@@ -199,15 +174,13 @@ def main(argv=None):
     parser.add_argument("--gap", type=int, default=8, help="least zeros ahead of a frame")
     parser.add_argument("--tclk-node", default="tclk_src")
     parser.add_argument("--tdi-node", default="tdi_src")
-    parser.add_argument("--step-guard", action="store_true",
-                        help="add breakpoint sources around every TCLK edge for transistor-level runs")
     parser.add_argument("-o", "--output", help="file to write (default: standard output)")
     args = parser.parse_args(argv)
 
     try:
         text = source_text(args.items, parse_time(args.period), parse_time(args.edge),
                            parse_time(args.start), args.high, args.gap, args.tclk_node,
-                           args.tdi_node, args.step_guard)
+                           args.tdi_node)
     except FrameError as error:
         print(f"frames: error: {error}", file=sys.stderr)
         return 2

@@ -92,19 +92,3 @@ def test_time_parsing():
     assert frames.parse_time("2u") == pytest.approx(2e-6)
     assert frames.parse_time("1.5e-6") == pytest.approx(1.5e-6)
     assert frames.spice_time(1.2345678e-6) == "1234.568n"
-
-
-def test_step_guard_breakpoints():
-    text = frames.source_text(["exit"], period=250e-9, edge=10e-9, start=1e-6, guard=True)
-    pulses = re.findall(r"^VSTEP(\d+) step\d+ 0 PULSE\(0 1m (\S+) 0\.04n 0\.04n 0\.04n 250n\)$",
-                        text, re.MULTILINE)
-    delays = [frames.parse_time(delay) for _, delay in pulses]
-
-    # eight sources of four corners from 0.2 ns before each rising and each falling TCLK edge
-    assert len(delays) == 16
-    assert delays[0] == pytest.approx(999.8e-9)
-    assert delays[1] - delays[0] == pytest.approx(160e-12)
-    assert delays[7] == pytest.approx(999.8e-9 + 7 * 160e-12)
-    assert delays[8] == pytest.approx(1124.8e-9)
-    assert text.count("RSTEP") == 16
-    assert "VSTEP" not in frames.source_text(["exit"], start=1e-6)

@@ -2,8 +2,9 @@
 # Transistor-level smoke run of the controller's gate netlist at tt
 set -euo pipefail
 
-deck=tests/logic/gate_smoke.sp
+source_deck=tests/logic/gate_smoke.sp
 build=build/ctrl
+deck=$build/gate_smoke.sp
 
 fail() {
     echo "gate smoke: $*" >&2
@@ -11,14 +12,21 @@ fail() {
 }
 
 command -v ngspice >/dev/null 2>&1 || fail "ngspice not found"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+[ -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || fail "sky130A not found under PDK_ROOT=$PDK_ROOT"
 for file in "$build/ldo_ctrl.spice" "$build/ldo_ctrl_reset.nodeset"; do
     [ -f "$file" ] || fail "$file is missing (make ctrl-netlist)"
 done
 
-frames=$(sed -n 's/^\* frames: //p' "$deck")
-[ -n "$frames" ] || fail "no '* frames:' line in $deck"
+frames=$(sed -n 's/^\* frames: //p' "$source_deck")
+[ -n "$frames" ] || fail "no '* frames:' line in $source_deck"
+sed "s#^\.lib sky130A/#.lib $PDK_ROOT/sky130A/#" "$source_deck" >"$deck"
 # shellcheck disable=SC2086
 python3 scripts/frames.py $frames -o "$build/gate_smoke_sources.sp"
+
+# The kit's models need HSPICE compatibility, which ngspice takes from a start-up file.
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' >"$build/.spiceinit"
+export SPICE_USERINIT_DIR=$build
 
 # smoke run with the reset nodesets
 start=$(date +%s)

@@ -1,10 +1,9 @@
 ldo_ctrl gate netlist smoke run at tt, 1.8 V, 27 C
 * Run from the project root by tests/logic/gate_smoke.sh, which writes the TCLK and TDI sources
 * from the frames line below. The checks in the control section assume these times.
-* frames: --period 250n --edge 10n --start 500n --step-guard idle:12 good:1:1:1 idle:25 exit
+* frames: --period 250n --edge 10n --start 500n idle:12 good:1:1:1 idle:25 exit
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/ctrl/ldo_ctrl.spice
 .include build/ctrl/gate_smoke_sources.sp
 .include build/ctrl/ldo_ctrl_reset.nodeset
@@ -51,9 +50,6 @@ echo "op_ok = $&op_ok"
 set op_pass = $&op_ok
 
 * good frame (channel 1, sink-run, test mode) ending at 5.5 us, exit frame ending at 14 us
-* The sources file holds breakpoint sources around every TCLK edge. Without them ngspice steps
-* about 1 ns through an edge, which is coarser than the flip-flops' hold race, and shifts and
-* counts come out wrong.
 tran 1n 14.5u
 
 * Every measure starts from -1, so one that finds no point fails its check.

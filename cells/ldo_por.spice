@@ -1,0 +1,93 @@
+* ldo_por: power-on reset for the test controller, joined with EN
+.subckt ldo_por VIN VSS EN RST_N
+
+* RST_N stays low until VIN has passed 1.3 to 1.5 V and a further 4 to 10 us, so the
+* controller never powers up in test mode with EN tied to VIN.
+
+* level detector stack
+* lvt over standard diode, two long units each, so it conducts near 1.4 V and draws 0.3 uA at 1.8 V
+XPORS1A VIN VIN s1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPORS1B s1 VIN sx VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPORS2A sx sx s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPORS2B s2 sx VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* sx discharge
+* The mirror gates keep sx near 0.6 V long after VIN is switched off (still 0.6 V after 10 us
+* on ss_cold), so the next ramp would start as good. This lvt diode to VIN drains it to about 0.45 V.
+XPORSD sx sx VIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1 ps=1
+
+* stack mirror
+* its width sets the rising trip, 1.51 V on ss_cold and 1.30 V on the hot corners
+XPORM1A det sx m1 VSS sky130_fd_pr__nfet_01v8 w=2.2 l=20 ad=0.638 as=0.638 pd=2.78 ps=2.78
+XPORM1B m1 sx VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=20 ad=0.638 as=0.638 pd=2.78 ps=2.78
+
+* hysteresis
+* 15 % more pull-down once the level is good, 60 to 100 mV
+* W is 0.5 because ngspice fails at t = 0 with the ss nfet_01v8 at 0.42/20
+XPORH1A dh sx h1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XPORH1B h1 sx h2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XPORH1C h2 sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XPORHS det good dh VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+
+* pull-up against the mirror, 0.38 uA at 1.8 V
+* lvt, so det is held high from 0.6 V up, while the stack is still off
+* minimum width on purpose: the narrow lvt pfet is weaker at ff, which keeps the ff_hot trip up
+XPORR1 r1 VSS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
+XPORR2 r2 VSS r1 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
+XPORR3 det VSS r2 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
+
+* ramp kick
+* The pull-up is too weak to lift det during a fast ramp. This capacitor holds det up while
+* VIN climbs (72 fF passes 130 nA on a 1 us ramp), so a ramp never starts as good, whatever
+* charge the timer or sx still hold.
+XPORCK VIN det sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* level buffers
+XPORB1N good det VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+XPORB1P good det VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
+XPORB2N bad good VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+XPORB2P bad good VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
+
+* delay timer
+* The trip spreads over 1.30 to 1.51 V, so reset is held for a further 4 to 10 us after it.
+* Four long pfets charge the capacitor with 70 to 200 nA at full VIN and a third or less of that
+* at 1.3 V, which stretches the delay on slow ramps.
+XPORT1 t1 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
+XPORT2 t2 VSS t1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
+XPORT3 t3 VSS t2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
+XPORT4 t4 VSS t3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
+XPORTS tim bad t4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+XPORTD tim bad VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+
+* timer capacitor, nfet gate, about 0.8 pF
+XPORTC VSS tim VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=10.58 ps=10.58
+
+* Schmitt trigger, wait is high until the timer passes two thirds of VIN
+XPORSP1 sp tim VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
+XPORSP2 wait tim sp VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
+XPORSP3 VSS wait sp VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+XPORSN1 sn tim VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+XPORSN2 wait tim sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+XPORSN3 VIN wait sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+
+* join with EN and the level
+* good goes in too, so a low level asserts reset at once whatever the timer holds
+XPORP1N ready wait VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+XPORP1P ready wait VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
+XPORG1N hold EN gn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPORG2N gn1 ready gn2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPORG3N gn2 good VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPORG1P hold EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
+XPORG2P hold ready VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
+XPORG3P hold good VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
+
+* output
+* drives the controller's two RESET_B pins and their wire
+XPORON RST_N hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XPOROP RST_N hold VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* wire estimates
+CWDET det VSS 2f
+CWTIM tim VSS 2f
+CWHOLD hold VSS 2f
+.ends ldo_por

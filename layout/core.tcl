@@ -1,0 +1,643 @@
+# Drawn core of the regulator: ldo_pa, ldo_buf and ldo_ea
+# Run with magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+set out build/layout
+file mkdir $out
+drc off
+namespace path ::tcl::mathop
+
+# geometry helpers, in um
+proc f {x} { return [format %.3f $x] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [- $x 0.18] [- $y 0.18] [+ $x 0.18] [+ $y 0.18]
+    rect m2 [- $x 0.18] [- $y 0.18] [+ $x 0.18] [+ $y 0.18]
+    rect via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
+}
+
+proc via2 {x y} {
+    rect m2 [- $x 0.19] [- $y 0.19] [+ $x 0.19] [+ $y 0.19]
+    rect m3 [- $x 0.19] [- $y 0.19] [+ $x 0.19] [+ $y 0.19]
+    rect via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
+}
+
+proc hwire {layer x1 x2 y {w 0.36}} {
+    set h [/ $w 2.0]
+    rect $layer [expr {min($x1,$x2) - $h}] [- $y $h] [expr {max($x1,$x2) + $h}] [+ $y $h]
+}
+
+proc vwire {layer x y1 y2 {w 0.36}} {
+    set h [/ $w 2.0]
+    rect $layer [- $x $h] [expr {min($y1,$y2) - $h}] [+ $x $h] [expr {max($y1,$y2) + $h}]
+}
+
+proc pin {name layer x y} {
+    box values [f [- $x 0.1]]um [f [- $y 0.1]]um [f [+ $x 0.1]]um [f [+ $y 0.1]]um
+    label $name c $layer
+    port make
+}
+
+# device records: type, centre, finger width, length, fingers
+proc pmos {type} { return [string match p* $type] }
+
+# Every size is drawn once at the origin by the kit's generator, in a
+# subcell of its own, and placed by its centre.
+proc mos {name type x y w l nf {extra {}}} {
+    global dev top drawn
+    set dev($name) [list $type $x $y $w $l $nf]
+    set cell [string map {. p} "${top}_${type}_${w}_${l}_${nf}"]
+    if {$extra ne {}} { append cell _tied }
+    if {![info exists drawn($cell)]} {
+        set drawn($cell) 1
+        load $cell -silent
+        box values 0 0 0 0
+        set p [dict merge [sky130::sky130_fd_pr__${type}_defaults] [list w $w l $l nf $nf viagb 100] $extra]
+        sky130::sky130_fd_pr__${type}_draw $p
+        load $top -silent
+    }
+    box values [f $x]um [f $y]um [f $x]um [f $y]um
+    getcell $cell child 0 0
+}
+
+proc stripe {name i} {
+    global dev
+    lassign $dev($name) type x y w l nf
+    return [expr {$x + ($i - $nf / 2.0) * ($l + 0.29)}]
+}
+
+proc halfwidth {name} {
+    global dev
+    lassign $dev($name) type x y w l nf
+    set edge [expr {[string match *03v3* $type] ? 0.815 : 0.655}]
+    return [expr {$nf * ($l + 0.29) / 2.0 + $edge}]
+}
+
+proc halfheight {name} {
+    global dev
+    lassign $dev($name) type x y w l nf
+    if {[string match *03v3* $type]} { return [expr {$w / 2.0 + 1.11}] }
+    return [expr {$w / 2.0 + ([pmos $type] ? 0.915 : 0.87)}]
+}
+
+# gate contacts joined and brought up in metal1 to ytop
+proc gate {name ytop} {
+    global dev
+    lassign $dev($name) type x y w l nf
+    set pad [expr {max(($l - 0.04) / 2.0, 0.145)}]
+    set lo [expr {$y + $w / 2.0 + ([pmos $type] ? 0.205 : 0.16)}]
+    set x1 [expr {[stripe $name 0] + 0.145 + $l / 2.0 - $pad}]
+    set x2 [expr {[stripe $name $nf] - 0.145 - $l / 2.0 + $pad}]
+    rect m1 $x1 $lo $x2 $ytop
+}
+
+# short gates leave the unused bottom contact under the metal1 minimum area
+proc widen {name} {
+    global dev
+    lassign $dev($name) type x y w l nf
+    set hi [expr {$y - $w / 2.0 - ([pmos $type] ? 0.205 : 0.16)}]
+    rect m1 [- $x 0.3] [- $hi 0.23] [+ $x 0.3] $hi
+}
+
+# gate via above the ring
+proc gatevia {name ytop} {
+    global dev
+    lassign $dev($name) type x y w l nf
+    gate $name [+ $ytop 0.18]
+    via1 $x $ytop
+}
+
+# source or drain stripe to metal2 at height y
+proc tap {name i y} {
+    via1 [stripe $name $i] $y
+}
+
+# bottom side of the device's own ring to metal2, then up to ybus
+proc body {name ybus} {
+    global dev
+    lassign $dev($name) type x y w l nf
+    set yr [expr {$y - [halfheight $name] + 0.085}]
+    via1 $x $yr
+    vwire m2 $x $yr $ybus
+}
+
+# dummy: gate joined to the top of its own ring, stripes and ring bottom on ybus
+proc dmos {name type x y w l nf ybus} {
+    mos $name $type $x $y $w $l $nf {viagt 100}
+    gate $name [+ $y [halfheight $name]]
+    for {set i 0} {$i <= $nf} {incr i} {
+        tap $name $i $ybus
+    }
+    hwire m2 [stripe $name 0] [stripe $name $nf] $ybus
+    body $name $ybus
+}
+
+# guard ring of width 0.17 on the centre line gw by gh
+proc ring {type x y gw gh} {
+    if {$type eq "n"} {
+        set p [dict merge $sky130::ruleset {plus_diff_type nsd plus_contact_type nsc sub_type nwell}]
+    } else {
+        set p [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
+    }
+    box values [f $x]um [f $y]um [f $x]um [f $y]um
+    sky130::guard_ring $gw $gh $p
+}
+
+proc finish {cell} {
+    global out
+    set here [pwd]
+    cd $out
+    writeall force
+    gds write $cell.gds
+    cd $here
+}
+
+#----------------------------------------------------------------
+# ldo_pa
+#----------------------------------------------------------------
+set top ldo_pa
+load $top -silent
+array unset dev
+
+set ymn 0.0
+set yp3 12.5
+set yq 23.415
+
+# NMOS diodes and mirror halves, dummies at both ends
+foreach {name x} {XDN1 0 XMNA 6.6 XMDA 13.2 XMDB 19.8 XMOB 26.4 XDN2 33.0} {
+    if {[string match XD* $name]} {
+        dmos $name nfet_01v8 $x $ymn 8 4 1 [- $ymn 2.5]
+    } else {
+        mos $name nfet_01v8 $x $ymn 8 4 1
+    }
+}
+
+# VSS rail over the sources
+set yvss [- $ymn 2.5]
+hwire m2 -2.145 35.145 $yvss
+foreach name {XMNA XMDA XMDB XMOB} {
+    tap $name 0 $yvss
+}
+foreach name {XMNA XMDA XMDB XMOB} {
+    body $name $yvss
+}
+
+# drains up to metal3
+set ydn [+ $ymn 2.5]
+foreach name {XMNA XMDA XMDB XMOB} {
+    tap $name 1 $ydn
+    via2 [stripe $name 1] $ydn
+}
+
+# diode gates
+set ygn [expr {$ymn + 4.87 + 0.4}]
+foreach name {XMNA XMDA XMDB XMOB} {
+    gatevia $name $ygn
+}
+hwire m2 6.6 [stripe XMDA 1] $ygn
+hwire m2 19.8 26.4 $ygn
+via2 [stripe XMDA 1] $ygn
+via2 [stripe XMDB 1] $ygn
+
+# tail and PMOS mirror
+mos XMPD pfet_01v8 8.745 $yp3 8 4 2
+mos XMT pfet_01v8 16.635 $yp3 8 1 2
+mos XMOA pfet_01v8 28.545 $yp3 8 4 2
+dmos XDP3 pfet_01v8 0.0 $yp3 8 4 1 [- $yp3 2.0]
+dmos XDP4 pfet_01v8 37.29 $yp3 8 4 1 [- $yp3 2.0]
+
+set yvin [- $yp3 2.0]
+hwire m2 [stripe XMPD 0] [stripe XMOA 2] $yvin
+foreach name {XMPD XMT XMOA} {
+    tap $name 0 $yvin
+    tap $name 2 $yvin
+    body $name $yvin
+}
+set ydp [+ $yp3 2.0]
+foreach name {XMPD XMT XMOA} {
+    tap $name 1 $ydp
+    via2 [stripe $name 1] $ydp
+}
+
+set ygp [expr {$yp3 + 4.915 + 0.4}]
+gatevia XMPD $ygp
+gatevia XMOA $ygp
+hwire m2 8.745 28.545 $ygp
+via2 8.745 $ygp
+set ypb [+ $ygp 0.8]
+gatevia XMT $ypb
+
+# input pair, ABBA halves with dummies, in one well with an outer ring
+set cols {XDP1 11.0 XMI1A 14.6 XMI2A 18.2 XMI2B 21.8 XMI1B 25.4 XDP2 29.0}
+foreach {name x} $cols {
+    if {[string match XD* $name]} {
+        dmos $name pfet_01v8_lvt $x $yq 4 1 1 [- $yq 1.2]
+    } else {
+        mos $name pfet_01v8_lvt $x $yq 4 1 1
+    }
+}
+set ytail [- $yq 1.2]
+set ydb [+ $yq 0.2]
+set yda [+ $yq 1.4]
+hwire m2 [stripe XMI1A 0] [stripe XMI1B 0] $ytail
+foreach name {XMI1A XMI2A XMI2B XMI1B} {
+    tap $name 0 $ytail
+}
+tap XMI1A 1 $yda
+tap XMI1B 1 $yda
+hwire m2 [expr {[stripe XMI1A 0] + 1.2}] [stripe XMI1B 1] $yda
+tap XMI2A 1 $ydb
+tap XMI2B 1 $ydb
+hwire m2 [stripe XMI2A 1] [stripe XMI2B 1] $ydb
+
+set yvfb [expr {$yq + 2.915 + 0.4}]
+set yvref [+ $yvfb 0.8]
+gatevia XMI2A $yvfb
+gatevia XMI2B $yvfb
+hwire m2 18.2 21.8 $yvfb
+gatevia XMI1A $yvref
+gatevia XMI1B $yvref
+hwire m2 14.6 25.4 $yvref
+
+set ringtop [+ $yvref 0.9]
+set ringbot [expr {$yq - 2.915 - 0.9}]
+ring n 20.0 [/ [+ $ringtop $ringbot] 2.0] 22.6 [- $ringtop $ringbot]
+rect nwell -3.2 [expr {$yp3 - 5.2}] 40.5 [+ $ringtop 0.4]
+
+# vertical nets in metal3
+vwire m3 [stripe XMNA 1] $ydn $ygp 0.38
+vwire m3 [stripe XMOB 1] $ydn $ydp 0.38
+vwire m3 [stripe XMDA 1] $ydn $yda 0.38
+vwire m3 [stripe XMDB 1] $ydn $ydb 0.38
+vwire m3 16.635 $ydp $ytail 0.38
+via2 [stripe XMDA 1] $yda
+via2 [stripe XMDB 1] $ydb
+via2 16.635 $ytail
+
+# ports
+pin VIN m2 4.455 $yvin
+pin VSS m2 -2.0 $yvss
+pin PB m2 16.635 $ypb
+pin VFB m2 20.0 $yvfb
+pin VREF2 m2 20.0 $yvref
+pin VP m3 28.545 [+ $ydn 4.0]
+
+finish ldo_pa
+
+#----------------------------------------------------------------
+# ldo_buf
+#----------------------------------------------------------------
+set top ldo_buf
+load $top -silent
+array unset dev
+
+# follower sink, four units between dummies
+set ymn 0.0
+set yvss [- $ymn 2.5]
+set yvg [+ $ymn 2.5]
+set ynb [expr {$ymn + 4.87 + 0.4}]
+foreach {name x} {XDS1 0 XMS1 6.6 XMS2 13.2 XMS3 19.8 XMS4 26.4 XDS2 33.0} {
+    if {[string match XD* $name]} {
+        dmos $name nfet_01v8 $x $ymn 8 4 1 $yvss
+    } else {
+        mos $name nfet_01v8 $x $ymn 8 4 1
+        tap $name 0 $yvss
+        tap $name 1 $yvg
+        body $name $yvss
+        gatevia $name $ynb
+    }
+}
+hwire m2 -2.145 35.145 $yvss
+hwire m2 [stripe XMS1 1] [stripe XMS4 1] $yvg
+hwire m2 6.6 26.4 $ynb
+
+# native follower, source stripes outside
+set yf 14.61
+mos XMF nfet_03v3_nvt 20.0 $yf 10 0.5 4
+set yfs [- $yf 2.5]
+set yfd [+ $yf 2.5]
+foreach i {0 2 4} { tap XMF $i $yfs }
+foreach i {1 3} { tap XMF $i $yfd }
+hwire m2 [stripe XMF 0] [stripe XMF 4] $yfs
+set yvp [expr {$yf + 6.11 + 0.4}]
+gatevia XMF $yvp
+
+# pull-up, VIN side on the drain row of the follower
+set yu [+ $yf 3.0]
+mos XMU pfet_01v8 14.6 $yu 2 0.15 1
+tap XMU 0 [- $yu 0.5]
+tap XMU 1 [+ $yu 0.5]
+body XMU [- $yu 0.5]
+hwire m2 [stripe XMU 0] [stripe XMF 3] $yfd
+hwire m2 [stripe XMU 1] [stripe XMF 0] [+ $yu 0.5]
+set yen [expr {$yu + 1.915 + 0.4}]
+gatevia XMU $yen
+widen XMU
+
+# VG up to the follower's sources and the pull-up
+set xvg [stripe XMF 0]
+vwire m3 $xvg $yvg [+ $yu 0.5] 0.38
+via2 $xvg $yvg
+via2 $xvg $yfs
+via2 $xvg [+ $yu 0.5]
+
+# ports
+pin VIN m2 [stripe XMF 1] $yfd
+pin VSS m2 -2.0 $yvss
+pin EN m2 14.6 $yen
+pin NB m2 10.0 $ynb
+pin VP m2 20.0 $yvp
+pin VG m2 10.0 $yvg
+
+finish ldo_buf
+
+#----------------------------------------------------------------
+# ldo_ea
+#----------------------------------------------------------------
+# Rows of devices, each with a channel of metal2 tracks below it, one track
+# per net; every terminal drops to its track in metal3, and every track runs
+# right to a metal3 spine of its net beside the devices.
+set top ldo_ea
+load $top -silent
+array unset dev
+array unset net
+array unset track
+array unset spine
+array unset at
+set drops {}
+
+proc via3 {x y} {
+    rect m3 [- $x 0.28] [- $y 0.28] [+ $x 0.28] [+ $y 0.28]
+    rect m4 [- $x 0.28] [- $y 0.28] [+ $x 0.28] [+ $y 0.28]
+    rect via3 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
+}
+
+# drop from (x, y) to the track of its net, in the row's channel
+proc drop {row name x y} {
+    global drops
+    lappend drops [list $row $name $x $y]
+}
+
+# device with its source, drain and gate nets
+proc part {row name type x y w l nf s d g} {
+    mos $name $type $x $y $w $l $nf
+    global dev
+    set hh [halfheight $name]
+    if {$l >= 0.5} {
+        set ys [- $y [/ $w 4.0]]
+        set yd [+ $y [/ $w 4.0]]
+        for {set i 0} {$i <= $nf} {incr i 2} { tap $name $i $ys }
+        hwire m2 [stripe $name 0] [stripe $name [expr {$nf - $nf % 2}]] $ys
+        via2 [stripe $name 0] $ys
+        drop $row $s [stripe $name 0] $ys
+        for {set i 1} {$i <= $nf} {incr i 2} { tap $name $i $yd }
+        via2 [stripe $name 1] $yd
+        drop $row $d [stripe $name 1] $yd
+        set xg [expr {$nf == 1 ? $x : $x + ($l + 0.29) / 2.0}]
+    } else {
+        rect m1 [- $x 1.2] [- $y 0.115] [+ [stripe $name 0] 0.115] [+ $y 0.115]
+        rect m1 [- [stripe $name 1] 0.115] [- $y 0.115] [+ $x 1.2] [+ $y 0.115]
+        foreach {xn n} [list [- $x 1.2] $s [+ $x 1.2] $d] {
+            via1 $xn $y
+            via2 $xn $y
+            drop $row $n $xn $y
+        }
+        set xg $x
+    }
+    if {$l < 0.26} { widen $name }
+    set yg [expr {$y + $hh + 0.4}]
+    gate $name [+ $yg 0.18]
+    via1 $xg $yg
+    via2 $xg $yg
+    drop $row $g $xg $yg
+}
+
+# source tied to the body through the ring bottom
+proc bodytie {name} {
+    global dev
+    lassign $dev($name) type x y w l nf
+    set xs [stripe $name 0]
+    set yr [expr {$y - [halfheight $name] + 0.085}]
+    via1 $xs $yr
+    via2 $xs $yr
+}
+
+# row A: NMOS mirror, CS stage and NB mirrors
+set ya 0.0
+dmos XDA1 nfet_01v8 0.0 $ya 8 8 1 [- $ya 2.0]
+part A XMN1 nfet_01v8 [expr {0.0 + 4.8 + 2.0 + 8.945}] $ya 8 8 2 VSS d1 d1
+part A XMN2 nfet_01v8 [expr {15.745 + 17.89 + 2.0}] $ya 8 8 2 VSS VE d1
+dmos XDA2 nfet_01v8 [expr {35.635 + 8.945 + 2.0 + 4.8}] $ya 8 8 1 [- $ya 2.0]
+part A XMCS nfet_01v8 [expr {51.38 + 9.6 + 2.0}] $ya 8 8 1 VSS VP VE
+dmos XDA3 nfet_01v8 [expr {62.98 + 4.8 + 2.0 + 2.8}] $ya 8 4 1 [- $ya 2.0]
+part A XMNB nfet_01v8 [expr {72.58 + 7.6}] $ya 8 4 1 VSS NB NB
+part A XMPN nfet_01v8 [expr {80.18 + 7.6}] $ya 8 4 1 VSS pbn NB
+part A XMSN nfet_01v8 [expr {87.78 + 7.6}] $ya 8 4 1 VSS sbn NB
+dmos XDA4 nfet_01v8 [expr {95.38 + 7.6}] $ya 8 4 1 [- $ya 2.0]
+foreach name {XMN1 XMN2 XMCS XMNB XMPN XMSN} { bodytie $name }
+set track(A) [list [- $ya 5.87] {VSS d1 VE VP NB pbn sbn}]
+
+# row B: switches, inverters and the bias resistor
+set yb 19.8
+set x 2.0
+foreach {name type w s d g} {
+    XIE1 nfet_01v8 0.5 VSS enb EN
+    XIS1 nfet_01v8 0.5 VSS seb SINK_EN
+    XMNBOFF nfet_01v8 1 VSS NB enb
+    XMPC nfet_01v8 2 pbn PB EN
+    XMSC nfet_01v8 2 sbn sbp SINK_EN
+    XMSG nfet_01v8 1 VSS NS seb
+} {
+    part B $name $type $x $yb $w 0.15 1 $s $d $g
+    set x [+ $x 5.0]
+}
+set xr [+ $x 1.0]
+load ${top}_rib -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_0p69_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] {w 1 l 2 wmax 1}]
+load $top -silent
+box values [f $xr]um [f $yb]um [f $xr]um [f $yb]um
+getcell ${top}_rib child 0 0
+via1 $xr [+ $yb 2.0]
+via2 $xr [+ $yb 2.0]
+drop B IBIAS $xr [+ $yb 2.0]
+via1 $xr [- $yb 2.0]
+hwire m2 $xr [+ $xr 1.8] [- $yb 2.0]
+via2 [+ $xr 1.8] [- $yb 2.0]
+drop B NB [+ $xr 1.8] [- $yb 2.0]
+set track(B) [list [- $yb 4.73] {VSS enb EN seb SINK_EN NB pbn PB sbn sbp NS IBIAS}]
+
+# row C: PMOS bias, tail, pull-ups and the sink's copy
+set yc 37.0
+set x 2.0
+foreach {name w l nf s d g} {
+    XDC1 8 1 1 - - -
+    XMT 8 1 2 VIN tail PB
+    XMPB 8 1 2 VIN PB PB
+    XMPU 4 1 1 VIN VP PB
+    XMSD 8 1 2 VIN sbp sbp
+    XMSO 8 1 2 VIN NS sbp
+    XDC2 8 1 1 - - -
+    XIE2 1 0.15 1 VIN enb EN
+    XIS2 1 0.15 1 VIN seb SINK_EN
+    XMPBOFF 1 0.15 1 VIN PB EN
+    XMVPOFF 1 0.15 1 VIN VP EN
+    XMSOFF 1 0.15 1 VIN sbp SINK_EN
+} {
+    set half [expr {$nf * ($l + 0.29) / 2.0 + 0.655}]
+    set x [+ $x $half]
+    if {$s eq "-"} {
+        dmos $name pfet_01v8 $x $yc $w $l $nf [- $yc 2.0]
+    } else {
+        part C $name pfet_01v8 $x $yc $w $l $nf $s $d $g
+        if {$w >= 2} { bodytie $name }
+    }
+    set x [expr {$x + $half + 2.5}]
+}
+set track(C) [list [- $yc 5.915] {VIN tail PB VP sbp NS enb EN seb SINK_EN}]
+
+# input quad, one diagonal a side, dummies at both ends
+set yd2 53.2
+set yd1 70.4
+set cols {}
+for {set i 0} {$i < 4} {incr i} { lappend cols [expr {4.0 + $i * 7.89}] }
+dmos XDD1 pfet_01v8_lvt [lindex $cols 0] $yd1 10 2 2 [- $yd1 2.5]
+part D1 XM1A pfet_01v8_lvt [lindex $cols 1] $yd1 10 2 2 tail d1 VREF1
+part D1 XM2A pfet_01v8_lvt [lindex $cols 2] $yd1 10 2 2 tail VE VFB
+dmos XDD2 pfet_01v8_lvt [lindex $cols 3] $yd1 10 2 2 [- $yd1 2.5]
+dmos XDD3 pfet_01v8_lvt [lindex $cols 0] $yd2 10 2 2 [- $yd2 2.5]
+part D2 XM2B pfet_01v8_lvt [lindex $cols 1] $yd2 10 2 2 tail VE VFB
+part D2 XM1B pfet_01v8_lvt [lindex $cols 2] $yd2 10 2 2 tail d1 VREF1
+dmos XDD4 pfet_01v8_lvt [lindex $cols 3] $yd2 10 2 2 [- $yd2 2.5]
+set track(D1) [list [- $yd1 6.915] {tail d1 VE VREF1 VFB}]
+set track(D2) [list [- $yd2 6.915] {tail d1 VE VREF1 VFB}]
+set rx [expr {([lindex $cols 0] + [lindex $cols 3]) / 2.0}]
+set rtop [expr {$yd1 + 5.915 + 1.2}]
+set rbot [expr {$yd2 - 5.915 - 0.6}]
+ring n $rx [/ [+ $rtop $rbot] 2.0] [expr {[lindex $cols 3] - [lindex $cols 0] + 2 * 2.945 + 1.6}] [- $rtop $rbot]
+
+# spines right of the devices
+set xspine 109.0
+set order {VSS VIN EN enb SINK_EN seb IBIAS NB pbn PB tail VREF1 VFB d1 VE VP sbn sbp NS VOUT}
+set i 0
+foreach n $order {
+    set spine($n) [expr {$xspine + $i * 1.0}]
+    set span($n) {}
+    incr i
+}
+
+# tracks and drops
+foreach row {A B C D1 D2} {
+    lassign $track($row) y0 nets
+    set k 0
+    foreach n $nets {
+        set ty($row,$n) [expr {$y0 - $k * 0.8}]
+        set tx($row,$n) $spine($n)
+        incr k
+    }
+}
+foreach d $drops {
+    lassign $d row n x y
+    vwire m3 $x $y $ty($row,$n) 0.3
+    via2 $x $ty($row,$n)
+    set tx($row,$n) [expr {min($tx($row,$n), $x)}]
+}
+foreach d $drops {
+    lassign $d row n x y
+    lappend at($row,$n) $x
+}
+foreach key [array names at] {
+    set xs [lsort -real $at($key)]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 1.0} { hwire m3 $a $b $ty($key) 0.38 }
+    }
+}
+foreach key [array names ty] {
+    lassign [split $key ,] row n
+    if {$tx($key) == $spine($n)} { continue }
+    hwire m2 $tx($key) $spine($n) $ty($key) 0.3
+    via2 $spine($n) $ty($key)
+    lappend span($n) $ty($key)
+}
+
+# CE and Cc arrays
+foreach {cell w} {mim30 30 mim22 22.5} {
+    load ${top}_$cell -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
+    load $top -silent
+}
+set cx0 154.0
+set cy0 -10.0
+set units {}
+for {set i 0} {$i < 11} {incr i} {
+    set cx [expr {$cx0 + ($i % 4) * 34.0}]
+    set cy [expr {$cy0 + ($i / 4) * 32.0}]
+    box values [f $cx]um [f $cy]um [f $cx]um [f $cy]um
+    getcell ${top}_mim30 child 0 0
+}
+# top plates, VE, joined above the array; bottom plates, VSS, below it
+set ytop [expr {$cy0 + 2 * 32.0 + 17.0}]
+set ybot [expr {$cy0 - 17.5}]
+for {set c 0} {$c < 4} {incr c} {
+    set cx [expr {$cx0 + $c * 34.0}]
+    set rows [expr {$c < 3 ? 3 : 2}]
+    set yhi [expr {$cy0 + ($rows - 1) * 32.0}]
+    rect m4 [- $cx 1.73] $cy0 [+ $cx 0.27] $ytop
+    rect m4 [+ $cx 15.43] $ybot [+ $cx 15.91] $yhi
+}
+rect m4 [- $cx0 1.73] [- $ytop 1.0] [expr {$cx0 + 3 * 34.0 + 0.27}] $ytop
+rect m4 [- $cx0 1.73] [- $ybot 1.0] [expr {$cx0 + 3 * 34.0 + 15.91}] $ybot
+set ccx [expr {$cx0 + 4 * 34.0}]
+set ccy $cy0
+set ccy2 [+ $ccy 26.0]
+foreach y [list $ccy $ccy2] {
+    box values [f $ccx]um [f $y]um [f $ccx]um [f $y]um
+    getcell ${top}_mim22 child 0 0
+}
+rect m4 [- $ccx 1.73] $ccy [+ $ccx 0.27] 30.0
+rect m4 [- $ccx 1.73] 29.0 [+ $ccx 20.0] 30.0
+rect m4 [+ $ccx 11.68] [- $ccy 12.0] [+ $ccx 12.16] $ccy2
+rect m4 [+ $ccx 11.68] [- $ccy 12.0] [+ $ccx 20.0] [- $ccy 11.0]
+
+# plates to the spines through metal2 lines
+proc down {n xm ym} {
+    global spine span
+    via3 $xm $ym
+    via2 $xm $ym
+    hwire m2 $spine($n) $xm $ym 0.3
+    via2 $spine($n) $ym
+    lappend span($n) $ym
+}
+set xm [- $cx0 20.0]
+rect m4 $xm [- $ybot 1.0] [- $cx0 1.73] $ybot
+down VSS [+ $xm 0.3] [- $ybot 0.5]
+set yve 40.0
+rect m4 [+ $xm 2.0] $yve [+ $xm 2.6] $ytop
+rect m4 [+ $xm 2.0] [- $ytop 1.0] [- $cx0 1.73] $ytop
+down VE [+ $xm 2.3] $yve
+down VOUT [+ $ccx 19.5] 29.5
+down VP [+ $ccx 19.5] [- $ccy 11.5]
+
+# spines and ports
+foreach n $order {
+    if {[llength $span($n)] == 0} { continue }
+    set lo [tcl::mathfunc::min {*}$span($n)]
+    set hi [tcl::mathfunc::max {*}$span($n)]
+    vwire m3 $spine($n) [- $lo 0.3] [+ $hi 0.3] 0.3
+    set ylabel($n) [expr {($lo + $hi) / 2.0}]
+}
+foreach n {VIN VSS EN IBIAS VREF1 VFB VOUT VP PB NB NS SINK_EN} {
+    pin $n m3 $spine($n) $ylabel($n)
+}
+
+# one well for the PMOS rows and the quad
+rect nwell -1.0 [expr {$yc - 5.2}] 64.0 [+ $rtop 0.8]
+
+finish ldo_ea
+
+quit -noprompt

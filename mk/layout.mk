@@ -1,0 +1,18 @@
+# Drawn core: Magic script, then DRC, LVS, the block rows and the regulator on the extracted core
+
+LAYOUT_BUILD := build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-draw layout-png
+
+layout-draw:
+	@command -v magic >/dev/null 2>&1 || { echo "layout: magic not found" >&2; exit 1; }
+	rm -rf $(LAYOUT_BUILD)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+
+layout: layout-draw all
+	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) sim signoff/ldo.toml vout psr loop --corner tt --samples 0 --out build/signoff/layout-tt
+
+layout-png: layout-draw
+	klayout -zz -r layout/png.py -rd gds=$(LAYOUT_BUILD)/ldo_pa.gds -rd png=doc/core_layout.png

@@ -31,17 +31,35 @@ gain, which carries PSR at 1 kHz and the DC accuracy.
 
 | Cell | File | Contents |
 |---|---|---|
-| `ldo_ea` | `cells/ldo_ea.spice` | Bias diode and PMOS bias line, lvt input pair on a long NMOS mirror with CE, common-source stage into VP, Cc from VOUT to VP, enable switches, the sink's own bias copy NS, and the power-on reset that joins EN to make the controller's reset RST_N |
-| `ldo_pa` | `cells/ldo_pa.spice` | One pfet_01v8_lvt pair whose two halves are mirrored into VP (NMOS sink, NMOS and PMOS source) |
-| `ldo_buf` | `cells/ldo_buf.spice` | nfet_03v3_nvt follower from VP to VG with a 40 uA sink, and the VG pull-up while disabled |
+| `ldo_ea` | `cells/ldo_ea.spice` | Bias diode and PMOS bias line, lvt input pair on a long NMOS mirror with CE (11 MIM units of 30 by 30 um), common-source stage into VP, Cc from VOUT to VP (2 units), enable switches and the sink's own bias copy NS. Drawn |
+| `ldo_pa` | `cells/ldo_pa.spice` | One pfet_01v8_lvt pair, each side split in halves, whose two sides are mirrored into VP (NMOS sink, NMOS and PMOS source). Drawn |
+| `ldo_buf` | `cells/ldo_buf.spice` | nfet_03v3_nvt follower from VP to VG with a 40 uA sink, and the VG pull-up while disabled. Drawn |
 | `ldo_pass` | `cells/ldo_pass.spice` | pfet_01v8 pass device 800/0.15, res_high_po divider of 12 x 1 kOhm, 10 pF cap_mim_m3_1 load |
 | `ldo_mux` | `cells/ldo_mux.spice` | Four lvt transmission gates, 500 kOhm res_high_po ahead of the VG and VFB gates |
 | `ldo_sink` | `cells/ldo_sink.spice` | 5 mA nfet_01v8 mirror on NS, switched in the source path through an RC, and a 1:500 replica into a 40 kOhm res_high_po |
-| `ldo_ctrl` | `rtl/ldo_ctrl.sv` | Test controller, synthesised to sky130_fd_sc_hd by `synth/ldo_ctrl.ys` |
+| `ldo_por` | `cells/ldo_por.spice` | Power-on reset: level detector, delay timer and Schmitt trigger, joined with EN into the controller's reset RST_N |
+| `ldo_ctrl` | `rtl/ldo_ctrl.sv` | Test controller, synthesised to sky130_fd_sc_hd by `synth/ldo_ctrl.tcl` |
 
-`cells/ldo_top.spice` joins the six blocks and `cells/ldo_chip.spice` adds the controller's
-gate netlist, which `make` builds from the RTL into `build/ctrl/`. Every bench instantiates
-`ldo_chip`.
+`cells/ldo_top.spice` joins the six blocks and the reset, and `cells/ldo_chip.spice` adds the
+controller's gate netlist, which `make` builds from the RTL into `build/ctrl/`. Every bench
+instantiates `ldo_chip`.
+
+The kit's cell netlists carry no junction areas, so `scripts/ctrl_netlist.py` writes its own copy
+of each cell that the controller uses, with as, ad, ps and pd on every device from its width, an
+estimated wire load on every net of the gate netlist (1 fF and 0.5 fF a pin) and 1 fF on every
+inner net of a cell. These loads are estimates, not an extraction.
+
+## Layout
+
+`layout/core.tcl` draws the core (`ldo_ea`, `ldo_pa` and `ldo_buf`) with Magic and the kit's
+device generators, and `make layout-draw` writes the GDS into `build/layout/`. The input pairs are
+split into halves with dummies at both ends (a cross-coupled quad in `ldo_ea`, an A B B A row in
+`ldo_pa`), the mirrors sit between dummies, and guard rings surround the pairs. Every bench of
+`signoff/ldo.toml` simulates these three cells from their extracted layout (capacitance only), and
+`signoff/core.toml` judges their DRC, LVS and one row each on the block alone. `make layout` draws,
+signs off the core and reruns vout, psr and loop at tt on the extracted core.
+
+![Layout of ldo_pa](doc/core_layout.png)
 
 ## Pins
 
