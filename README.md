@@ -106,16 +106,26 @@ Every row at every corner, from the CI run of commit 6db8048 on 2026-12-23 (sign
 | ctrl_reset_at_op | <= 0.16 | V | 2.8033e-08 | 1.6785e-08 | 2.6231e-08 | 5.6085e-07 | schematic | met on the schematic |
 | powerup_test_off | <= 0.16 | V | 3.0299e-05 | 2.9497e-05 | 3.5588e-05 | 2.7527e-05 | schematic | met on the schematic |
 
-The whole-circuit rows (function_tt, function at tt and ss_cold) and the sink row at ss_cold are
-not met yet. The regulator itself does its part in those runs, but the controller's gates take
-some frames wrongly in ngspice's transient. The design failure note "Controller frames lost in the
-whole-chip transient" gives what was tried and the next step.
+The table above predates the present design, which changed in three ways: the controller's
+netlist carries junction areas, net and inner-net loads and hold buffers, the power-on reset is
+its own cell, and the core (`ldo_ea`, `ldo_pa`, `ldo_buf`) is simulated from its extracted layout.
+The whole CI run of the present design has not been made yet. These figures come from single
+`signoff sim` runs of it, with the core extracted:
 
-Every figure above comes from the schematic: the blocks' transistor netlists with junction areas
-and estimated wire loads. No block is drawn yet, so nothing is extracted. The rows that are not
-built yet, and the parts of the specification still missing, stand in `signoff/pending`, which CI
-prints. A stretch row is printed and gates nothing.
+| Row | Bench, corner | Figure |
+|---|---|---|
+| function_tt, function | system at tt, ss_cold, ss_hot | function_ok 1 (tt: droop 26.1 mV, sink read 4.63 mA, VOUT 1.1913 to 1.2001 V on channels 1 and 2) |
+| function | system at ff_hot | function_ok 0, missed: the frame for channel 1 was not taken |
+| sink | sink at tt, ss_cold | 4.66 mA, 4.48 mA |
+| psr_1k, psr_100k | psr at ss_hot | 69.2 dB, 29.0 dB (stretch row of 30 dB missed) |
+| pm, gm | loop at ss_hot | 53.1 deg, 18.9 dB, both at 0.1 mA and 100 pF |
+| vout, vout_3sigma | vout at ss_hot, 30 samples | 1.1996 V; 1.1839 to 1.2174 V |
+| startup | startup at tt | 1.07 to 1.22 us |
+| powerup_test_off, powerup_release | powerup at the four corners | every test output cleared; release 4.6 to 8.3 us after the trip |
 
+The design failure note "Controller frames lost in the whole-chip transient" gives the steps that
+led there. The rows that are not met or not built yet stand in `signoff/pending`, which CI prints.
+A stretch row is printed and gates nothing.
 
 ## Sign-off
 
@@ -129,12 +139,14 @@ part of this repository. It judges every row of the specification from the bench
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the controller and writes its SPICE netlist and reset nodesets, and the TCLK and TDI sources of the test-mode benches |
+| `make` | Synthesises the controller and writes its SPICE netlist, reset nodesets and test-mode start state, the TCLK and TDI sources of the test-mode benches, and draws the core into `build/layout/` |
+| `make layout` | Draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows) and reruns vout, psr and loop at tt on the extracted core |
+| `make layout-png` | Writes `doc/core_layout.png` |
 | `make ldo-tt` | Runs the whole regulator at typical and prints VOUT, PSR, phase margin and droop |
 | `make test` | What CI runs: the Python tests, the controller bench in Icarus, then `signoff run` on every configuration in `signoff/` |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`. The CI run of
-commit 6db8048 took 45 minutes on 8 cores, 41 of them in the spec check. Its longest runs are the
-system bench, about 23 minutes a corner, and the sink bench, about 8, because the step guard of
-the test-mode benches forces fine steps around every TCLK edge. That is over the 30 minutes that
-CI aims at.
+commit 6db8048 took 45 minutes on 8 cores, 41 of them in the spec check, with the system bench
+near 23 minutes a corner. The step guard that made it that slow is gone. The system bench now runs
+with a 1 ns step ceiling and took 17 to 20 minutes a corner in `signoff sim` runs with four
+corners side by side. The CI time of the present design has not been measured yet.
