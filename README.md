@@ -121,6 +121,8 @@ The whole CI run of the present design has not been made yet. These figures come
 | pm, gm | loop at ss_hot | 53.1 deg, 18.9 dB, both at 0.1 mA and 100 pF |
 | vout, vout_3sigma | vout at ss_hot, 30 samples | 1.1996 V; 1.1839 to 1.2174 V |
 | startup | startup at tt | 1.07 to 1.22 us |
+| undershoot, settle | droop at ss_hot | 47.5 to 48.6 mV (stretch row of 40 mV missed), 1.61 us |
+| noise, iq | noise and iq at tt | 41.7 uVrms, 186.8 uA |
 | powerup_test_off, powerup_release | powerup at the four corners | every test output cleared; release 4.6 to 8.3 us after the trip |
 
 The design failure note "Controller frames lost in the whole-chip transient" gives the steps that
