@@ -5,7 +5,7 @@ CTRL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 CTRL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CTRL_INSTANCE := xchip.xctrl
 
-.PHONY: ctrl-netlist logic ctrl-smoke
+.PHONY: ctrl-netlist logic ctrl-smoke flow
 
 ctrl-netlist: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic
 
@@ -28,3 +28,7 @@ logic:
 ctrl-smoke: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset tests/logic/gate_smoke.sp scripts/frames.py
 	@command -v ngspice >/dev/null 2>&1 || { echo "ctrl-smoke: ngspice not found" >&2; exit 1; }
 	bash tests/logic/gate_smoke.sh
+
+# the controller placed and routed by the stock OpenROAD flow, under build/flow
+flow: $(CTRL_BUILD)/ldo_ctrl.v flow/run.sh flow/config.mk flow/constraint.sdc flow/flow_report.py
+	bash flow/run.sh

@@ -1,0 +1,19 @@
+// Stand-in for ldo_ctrl in the reset bench's own tests: stops the simulation before the bench ends
+module ldo_ctrl (
+    input        tclk,
+    input        tdi,
+    input        rst_n,
+    output [3:0] sel,
+    output       sink_on,
+    output       sink_en
+);
+    // unknown until the first reset, like the registers of the gate netlist
+    reg cleared = 1'b0;
+    always @(negedge rst_n) cleared = 1'b1;
+
+    initial #2000 $finish;
+
+    assign sel = cleared ? 4'b0000 : 4'bxxxx;
+    assign sink_on = cleared ? 1'b0 : 1'bx;
+    assign sink_en = cleared ? 1'b0 : 1'bx;
+endmodule

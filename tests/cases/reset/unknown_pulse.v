@@ -1,0 +1,23 @@
+// Stand-in for ldo_ctrl in the reset bench's own tests: sink_on unknown for 10 ns between two falling TCLK edges, every output low otherwise after reset
+module ldo_ctrl (
+    input        tclk,
+    input        tdi,
+    input        rst_n,
+    output [3:0] sel,
+    output       sink_on,
+    output       sink_en
+);
+    // unknown until the first reset, like the registers of the gate netlist
+    reg cleared = 1'b0;
+    always @(negedge rst_n) cleared = 1'b1;
+
+    reg pulse = 1'b0;
+    initial begin
+        #5050 pulse = 1'bx;
+        #10 pulse = 1'b0;
+    end
+
+    assign sel = cleared ? 4'b0000 : 4'bxxxx;
+    assign sink_on = cleared ? pulse : 1'bx;
+    assign sink_en = cleared ? 1'b0 : 1'bx;
+endmodule
