@@ -11,7 +11,7 @@ PARAMETER_UNITS = {
     "c_sd": ("pF", 1e12), "c_out": ("pF", 1e12), "beta": ("", 1), "gate": ("V", 1), "current": ("mA", 1e3),
     "gain": ("", 1), "pole": ("MHz", 1e-6), "k_vin": ("", 1), "tau_vin": ("ns", 1e9), "g_vp": ("uS", 1e6),
     "c_vp": ("pF", 1e12), "g_inj": ("uS", 1e6), "c_inj": ("pF", 1e12), "vp": ("V", 1), "c_fb": ("pF", 1e12),
-    "c_miller": ("pF", 1e12), "i_vp": ("uA", 1e6), "g": ("uS", 1e6), "c": ("pF", 1e12),
+    "c_miller": ("pF", 1e12), "i_vp": ("uA", 1e6), "g": ("uS", 1e6), "g_inj_slow": ("uS", 1e6), "c": ("pF", 1e12),
     "r_thevenin": ("kOhm", 1e-3),
 }
 
