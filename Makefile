@@ -17,6 +17,7 @@ all: kit ctrl-netlist frames layout-draw
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/model.mk
 
 # tool and kit checks
 tools:
