@@ -25,7 +25,7 @@ crossings: all crossing-configs
 	    $(SIGNOFF) sim $$config $$bench --corner $$corner --samples 0 -j $(CROSSING_JOBS) \
 	      --out $(CROSSING_BUILD)/runs/$$corner.$$bench > $$log 2>&1 \
 	      || echo "$$corner $$bench" >> $(CROSSING_BUILD)/failed.txt; \
-	    grep -E '^ *[A-Za-z_0-9.]+ *= *[-+0-9.eE]+' $$log || true; \
+	    grep -E '^(row |[a-z_]+ [a-z_]+ .*: )' $$log || true; \
 	  done; \
 	done
 	@if [ -s $(CROSSING_BUILD)/failed.txt ]; then echo "== runs that failed:"; cat $(CROSSING_BUILD)/failed.txt; exit 1; fi
