@@ -11,11 +11,10 @@ model:
 	@test -f build/ctrl/ldo_ctrl.spice || { echo "model: run make all first" >&2; exit 1; }
 	$(SIGNOFF) sim signoff/ldo.toml model noise --corner $(CORNER) -j 1 --samples 0 --out $(MODEL_SIM)
 	$(PYTHON) -m model.report $(MODEL_SIM)/spec/model/$(CORNER)/model/model.json $(MODEL_BUILD) \
-	  --noise-log $(MODEL_SIM)/spec/noise/$(CORNER)/run.log
+	  --plots require --noise-log $(MODEL_SIM)/spec/noise/$(CORNER)/run.log
 
 # the two small plots in doc/, at ss_hot
 model-plots:
 	$(MAKE) model CORNER=ss_hot
-	$(PYTHON) -m model.report $(MODEL_BUILD)/sim-ss_hot/spec/model/ss_hot/model/model.json $(MODEL_BUILD) --plots require
 	cp $(MODEL_BUILD)/psr_ss_hot.png doc/model_psr_ss_hot.png
 	cp $(MODEL_BUILD)/noise_ss_hot.png doc/model_noise_ss_hot.png
