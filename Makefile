@@ -18,6 +18,7 @@ include mk/ctrl.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
+include mk/plots.mk
 
 # tool and kit checks
 tools:

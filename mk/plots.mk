@@ -1,0 +1,13 @@
+# datasheet curves in doc/ from the loop, droop and startup benches
+
+PLOTS_BUILD := build/plots
+PLOTS_SIM := $(SIGNOFF) sim signoff/ldo.toml --samples 0 -j 2
+
+.PHONY: datasheet-plots
+
+# loop at ss_hot, the corner with the least phase margin
+datasheet-plots: tools kit all
+	$(PLOTS_SIM) loop --corner ss_hot --at iload=100u,10m --at cload=20p,100p --out $(PLOTS_BUILD)/loop
+	$(PLOTS_SIM) droop --corner ss_hot --at cload=20p,100p --out $(PLOTS_BUILD)/droop
+	$(PLOTS_SIM) startup --corner tt,ss_hot --at iload=10m --at cload=100p --out $(PLOTS_BUILD)/startup
+	$(PYTHON) scripts/datasheet_plots.py $(PLOTS_BUILD) doc
