@@ -5,7 +5,7 @@ PLOTS_SIM := $(SIGNOFF) sim signoff/ldo.toml --samples 0 -j 2
 
 .PHONY: datasheet-plots
 
-# loop at ss_hot, the corner with the least phase margin
+# loop and droop at ss_hot, start-up at tt and ss_hot
 datasheet-plots: tools kit all
 	$(PLOTS_SIM) loop --corner ss_hot --at iload=100u,10m --at cload=20p,100p --out $(PLOTS_BUILD)/loop
 	$(PLOTS_SIM) droop --corner ss_hot --at cload=20p,100p --out $(PLOTS_BUILD)/droop
