@@ -7,7 +7,9 @@ CTRL_INSTANCE := xchip.xctrl
 
 .PHONY: ctrl-netlist logic ctrl-smoke flow
 
-ctrl-netlist: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic
+CTRL_CHANNELS := $(CTRL_BUILD)/ldo_ctrl_channel1.nodeset $(CTRL_BUILD)/ldo_ctrl_channel2.nodeset
+
+ctrl-netlist: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic $(CTRL_CHANNELS)
 
 # abc can hang without a writable TMPDIR and a known TERM
 $(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v &: rtl/ldo_ctrl.sv synth/ldo_ctrl.tcl $(CTRL_LIBERTY)
@@ -16,10 +18,11 @@ $(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v &: rtl/ldo_ctrl.sv synth/ld
 	rm -f $(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v
 	TMPDIR=/tmp TERM=xterm yosys -q -l $(CTRL_BUILD)/yosys.log -c synth/ldo_ctrl.tcl
 
-$(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic &: $(CTRL_BUILD)/ldo_ctrl.json scripts/ctrl_netlist.py $(CTRL_CELLS)
+$(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic $(CTRL_CHANNELS) &: $(CTRL_BUILD)/ldo_ctrl.json scripts/ctrl_netlist.py $(CTRL_CELLS)
 	python3 scripts/ctrl_netlist.py $(CTRL_BUILD)/ldo_ctrl.json -o $(CTRL_BUILD)/ldo_ctrl.spice \
 		--cells $(CTRL_CELLS) --hold-buffer sky130_fd_sc_hd__dlygate4sd3_1 --nodeset $(CTRL_BUILD)/ldo_ctrl_reset.nodeset --instance $(CTRL_INSTANCE) \
-		--test-state-ic $(CTRL_BUILD)/ldo_ctrl_test_state.ic
+		--test-state-ic $(CTRL_BUILD)/ldo_ctrl_test_state.ic \
+		--channel-nodeset 1 $(CTRL_BUILD)/ldo_ctrl_channel1.nodeset --channel-nodeset 2 $(CTRL_BUILD)/ldo_ctrl_channel2.nodeset
 
 logic:
 	@command -v iverilog >/dev/null 2>&1 || { echo "logic: iverilog not found" >&2; exit 1; }

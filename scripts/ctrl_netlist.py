@@ -32,6 +32,8 @@ RESET_Q = {cell: 0.0 for cell in RESET_NODES}
 TEST_NODES = {cell: {node: 1.0 - level for node, level in nodes.items()}
               for cell, nodes in RESET_NODES.items()}
 TEST_Q = {cell: 1.0 - level for cell, level in RESET_Q.items()}
+# the reset synchroniser's two stages, high once the reset is released
+RESET_RELEASED = {"reset_sync0", "reset_n"}
 SEQUENTIAL = re.compile(r"__(df|dl[xr]|dlclkp|sdf|edf)")
 
 # junction estimate, as in the analog blocks: one contacted diffusion 0.29 um long a side
@@ -325,21 +327,31 @@ class Netlist:
 
     def reset_nodesets(self, path, vdd):
         """.nodeset lines that put every flip-flop in its reset state."""
-        return self._state_lines(".nodeset", "reset", RESET_NODES, RESET_Q, path, vdd)
+        return self._state_lines(".nodeset", "reset", path, vdd, lambda q: False)
 
     def test_state_ic(self, path, vdd):
         """.ic lines that put every flip-flop in the test-mode state, Q high."""
-        return self._state_lines(".ic", "test-mode", TEST_NODES, TEST_Q, path, vdd)
+        return self._state_lines(".ic", "test-mode", path, vdd, lambda q: True)
 
-    def _state_lines(self, card, state, nodes, q_levels, path, vdd):
+    def held_state_nodesets(self, path, vdd, high_nets):
+        """.nodeset lines with the flip-flops on the named Q nets high and the rest in reset."""
+        flop_nets = {pins["Q"] for _, kind, _, pins in self.instances if kind in RESET_NODES}
+        missing = sorted(set(high_nets) - flop_nets)
+        if missing:
+            raise NetlistError(f"no flip-flop drives {', '.join(missing)}")
+        return self._state_lines(".nodeset", "reset", path, vdd, lambda q: q in high_nets)
+
+    def _state_lines(self, card, state, path, vdd, is_high):
         prefix = f"{path}." if path else ""
         ports = {name.lower() for name in self.ports}
         lines = []
         for instance, kind, _, pins in self.instances:
-            if kind in nodes:
-                levels = [(f"{instance}.{node}", level) for node, level in nodes[kind].items()]
+            if kind in RESET_NODES:
+                high = is_high(pins["Q"])
+                nodes = TEST_NODES[kind] if high else RESET_NODES[kind]
+                levels = [(f"{instance}.{node}", level) for node, level in nodes.items()]
                 if pins["Q"].lower() not in ports and pins["Q"] not in RAILS:
-                    levels.append((pins["Q"], q_levels[kind]))
+                    levels.append((pins["Q"], TEST_Q[kind] if high else RESET_Q[kind]))
                 lines.append(f"{card} " + " ".join(
                     f"v({prefix}{node})={level * vdd:g}" for node, level in levels))
             elif SEQUENTIAL.search(kind):
@@ -368,6 +380,10 @@ def main(argv=None):
     parser.add_argument("--hold-buffer", help="cell to place ahead of every flip-flop's D input")
     parser.add_argument("--test-state-ic",
                         help="also write .ic lines that start every flip-flop in test mode (Q high)")
+    parser.add_argument("--channel-nodeset", nargs=2, action="append", default=[],
+                        metavar=("CHANNEL", "FILE"),
+                        help="also write .nodeset lines for test mode with this SEL line high and "
+                             "the sink stopped")
     parser.add_argument("--test-state-vdd", type=float, default=1.0,
                         help="VPWR level for the test-state .ic lines, the power-up ramp's start (V)")
     args = parser.parse_args(argv)
@@ -382,6 +398,12 @@ def main(argv=None):
         nodesets = None
         if args.nodeset:
             nodesets = netlist.reset_nodesets(args.instance, args.vdd)
+        channels = []
+        for channel, path in args.channel_nodeset:
+            if channel not in {"0", "1", "2", "3"}:
+                raise NetlistError(f"channel {channel!r} is not 0 to 3")
+            held = {f"sel{channel}", "sink_en"} | RESET_RELEASED
+            channels.append((channel, path, netlist.held_state_nodesets(args.instance, args.vdd, held)))
         test_state = None
         if args.test_state_ic:
             test_state = netlist.test_state_ic(args.instance, args.test_state_vdd)
@@ -395,6 +417,10 @@ def main(argv=None):
     if nodesets is not None:
         write_seed_file(args.nodeset, args.json, nodesets,
                         f"Reset state of every flip-flop of {args.top} at {where}, VPWR {args.vdd:g} V")
+    for channel, path, lines in channels:
+        write_seed_file(path, args.json, lines,
+                        f"Test mode on channel {channel}, sink stopped, of {args.top} at {where}, "
+                        f"VPWR {args.vdd:g} V")
     if test_state is not None:
         write_seed_file(args.test_state_ic, args.json, test_state,
                         f"Test-mode state (Q high) of every flip-flop of {args.top} at {where}, "

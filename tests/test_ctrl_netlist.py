@@ -296,3 +296,43 @@ def test_hold_buffer_on_flop_without_d_fails():
     del design["modules"]["tiny"]["cells"]["state_reg"]["connections"]["D"]
     with pytest.raises(ctrl_netlist.NetlistError, match="state_reg has no D input"):
         ctrl_netlist.add_hold_buffers(design["modules"]["tiny"], "sky130_fd_sc_hd__inv_1")
+
+
+def test_held_state_nodesets(cells):
+    design = tiny_design()
+    netlist = ctrl_netlist.Netlist(design["modules"]["tiny"], ctrl_netlist.read_cell_pins(cells),
+                                   "tiny")
+    # state held high, y0 left in reset
+    assert netlist.held_state_nodesets("xchip.xctrl", 1.8, {"state"}) == [
+        ".nodeset v(xchip.xctrl.xy_0__reg.a_1108_47#)=0 v(xchip.xctrl.xy_0__reg.a_1283_21#)=1.8",
+        ".nodeset v(xchip.xctrl.xstate_reg.a_1108_47#)=1.8 v(xchip.xctrl.xstate_reg.a_1283_21#)=0 "
+        "v(xchip.xctrl.state)=1.8",
+    ]
+    assert netlist.held_state_nodesets("xchip.xctrl", 1.8, {"y0"})[0] == (
+        ".nodeset v(xchip.xctrl.xy_0__reg.a_1108_47#)=1.8 v(xchip.xctrl.xy_0__reg.a_1283_21#)=0")
+
+
+def test_held_state_of_unknown_net_fails(cells):
+    design = tiny_design()
+    netlist = ctrl_netlist.Netlist(design["modules"]["tiny"], ctrl_netlist.read_cell_pins(cells),
+                                   "tiny")
+    with pytest.raises(ctrl_netlist.NetlistError, match="no flip-flop drives sel5"):
+        netlist.held_state_nodesets("xchip.xctrl", 1.8, {"state", "sel5"})
+
+
+@pytest.mark.parametrize("channel", ["4", "x"])
+def test_bad_channel_fails(tmp_path, cells, capsys, channel):
+    source = write_json(tmp_path, tiny_design())
+    assert ctrl_netlist.main([str(source), "-o", str(tmp_path / "tiny.spice"), "--top", "tiny",
+                              "--cells", str(cells),
+                              "--channel-nodeset", channel, str(tmp_path / "c.nodeset")]) == 1
+    assert "is not 0 to 3" in capsys.readouterr().err
+    assert not (tmp_path / "c.nodeset").exists()
+
+
+def test_channel_of_design_without_its_flops_fails(tmp_path, cells, capsys):
+    source = write_json(tmp_path, tiny_design())
+    assert ctrl_netlist.main([str(source), "-o", str(tmp_path / "tiny.spice"), "--top", "tiny",
+                              "--cells", str(cells),
+                              "--channel-nodeset", "1", str(tmp_path / "c.nodeset")]) == 1
+    assert "no flip-flop drives" in capsys.readouterr().err
