@@ -16,6 +16,7 @@ all: kit ctrl-netlist frames layout-draw
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/tester.mk
 
 # tool and kit checks
 tools:
