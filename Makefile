@@ -19,6 +19,7 @@ include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
 include mk/plots.mk
+include mk/tester.mk
 
 # tool and kit checks
 tools:
