@@ -1,7 +1,7 @@
 * ldo_por: power-on reset for the test controller, joined with EN
 .subckt ldo_por VIN VSS EN RST_N
 
-* RST_N stays low until VIN has passed 1.3 to 1.5 V and a further 4 to 10 us, so the
+* RST_N stays low until VIN has passed 1.22 to 1.48 V and a further 4.6 to 20 us, so the
 * controller never powers up in test mode with EN tied to VIN.
 
 * level detector stack
@@ -17,29 +17,27 @@ XPORS2B s2 sx VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=1.58 p
 XPORSD sx sx VIN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1 ps=1
 
 * stack mirror
-* its width sets the rising trip, 1.51 V on ss_cold and 1.30 V on the hot corners
 XPORM1A det sx m1 VSS sky130_fd_pr__nfet_01v8 w=2.2 l=20 ad=0.638 as=0.638 pd=2.78 ps=2.78
 XPORM1B m1 sx VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=20 ad=0.638 as=0.638 pd=2.78 ps=2.78
 
 * hysteresis
-* 15 % more pull-down once the level is good, 60 to 100 mV
-* W is 0.5 because ngspice fails at t = 0 with the ss nfet_01v8 at 0.42/20
-XPORH1A dh sx h1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.08 ps=1.08
-XPORH1B h1 sx h2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.08 ps=1.08
-XPORH1C h2 sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.08 ps=1.08
+* 40 % more pull-down once the level is good, 40 to 55 mV on 1 to 10 ms ramps
+XPORH1A dh sx h1 VSS sky130_fd_pr__nfet_01v8 w=1.3 l=20 ad=0.377 as=0.377 pd=2.18 ps=2.18
+XPORH1B h1 sx h2 VSS sky130_fd_pr__nfet_01v8 w=1.3 l=20 ad=0.377 as=0.377 pd=2.18 ps=2.18
+XPORH1C h2 sx VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=20 ad=0.377 as=0.377 pd=2.18 ps=2.18
 XPORHS det good dh VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
 
-* pull-up against the mirror, 0.38 uA at 1.8 V
-* lvt, so det is held high from 0.6 V up, while the stack is still off
-* minimum width on purpose: the narrow lvt pfet is weaker at ff, which keeps the ff_hot trip up
-XPORR1 r1 VSS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
-XPORR2 r2 VSS r1 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
-XPORR3 det VSS r2 VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
+* pull-up against the mirror, 5.2 MOhm
+* A resistor, because an lvt pfet here moved the trip by 0.3 to 0.4 V between fs and sf, where
+* the stack's nfets barely move. With nfets alone setting it, the rising trip is 1.38 to 1.48 V
+* at -40 C and 1.22 to 1.33 V at 85 C. The length sets it (1.35 V at tt), and the resistor
+* draws 0.35 uA at 1.8 V once the level is good.
+XPORR1 VIN det VSS sky130_fd_pr__res_xhigh_po w=0.35 l=700
 
 * ramp kick
-* The pull-up is too weak to lift det during a fast ramp. This capacitor holds det up while
-* VIN climbs (72 fF passes 130 nA on a 1 us ramp), so a ramp never starts as good, whatever
-* charge the timer or sx still hold.
+* The mirror gates can still hold charge from a previous ramp. This capacitor holds det up
+* while VIN climbs (72 fF passes 130 nA on a 1 us ramp), so a ramp never starts as good,
+* whatever charge the timer or sx still hold.
 XPORCK VIN det sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * level buffers
@@ -49,9 +47,9 @@ XPORB2N bad good VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XPORB2P bad good VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
 
 * delay timer
-* The trip spreads over 1.30 to 1.51 V, so reset is held for a further 4 to 10 us after it.
-* Four long pfets charge the capacitor with 70 to 200 nA at full VIN and a third or less of that
-* at 1.3 V, which stretches the delay on slow ramps.
+* Reset is held for a further 4.6 to 8.4 us after the trip on a 5 us ramp to full VIN. Four
+* long pfets charge the capacitor with 70 to 200 nA at full VIN and a third or less of that
+* near the trip, so on 1 to 10 ms ramps the delay stretches to 9.5 to 20 us.
 XPORT1 t1 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
 XPORT2 t2 VSS t1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
 XPORT3 t3 VSS t2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
