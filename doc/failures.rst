@@ -115,20 +115,38 @@ the four corners (``signoff sim`` of ``sink_block``). Going much lower needs a b
 gate. The price is that NS, now about 18 pF, takes about 1.5 us to charge from the core's 10 uA
 when test mode starts.
 
-Power-on reset missed a VIN dip on ss_hot (open)
-------------------------------------------------
+Power-on reset trip out of range on fs at -40 C
+-----------------------------------------------
+
+In scratch runs of the reset circuit alone (1 ms ramp to 1.6 V, 1 kOhm from EN to VIN, 30 fF
+on RST_N), the level detector never tripped on fs at -40 C. Its rising trip there was 1.688 V and
+the falling one 1.648 V, so RST_N stayed low for good inside the operating range, while sf at
+-40 C tripped at 1.318 V. The trip was set by an lvt pfet pull-up on det against the nfet mirror
+of the stack. The kit moves the lvt pfet's threshold by about 0.15 V on fs and sf and the nfets'
+by less than 0.03 V, so the pull-up alone moved the trip by 0.3 to 0.4 V.
+
+Fix: det is pulled up by a 5.2 MOhm xhigh_po resistor, so only nfets and a resistor set the trip,
+and the hysteresis leg is 40 % of the mirror instead of 15 %, because the resistor's current
+rises less steeply with VIN than the pfet's did. In the same scratch runs the rising trip is now
+1.35 V at tt, 1.38 to 1.48 V at -40 C and 1.22 to 1.33 V at 85 C over ss, ff, fs and sf, with
+41 to 56 mV of hysteresis. ``signoff sim`` of ``por_block`` gives 1.47 V on fs at -40 C and
+1.39 V on sf at -40 C, both with VIN at 1.6 V.
+
+Power-on reset missed short VIN dips (open)
+-------------------------------------------
 
 In the reset's block bench (``signoff sim`` of ``por_block``), VIN dips from full level to 0.8 V for
-10 us with 1 us edges. At tt, ss_cold and ff_hot the reset is asserted (RST_N falls to within 5 mV
-of ground) and released again afterwards. On ss_hot RST_N simply follows VIN down to 0.8 V and is
-never asserted. In scratch copies of the same run on ss_hot a 10 us dip to 0.6 V or to 0.4 V was
-missed as well, while a dip to 0.8 V held for 40 us did assert it.
+10 us with 1 us edges. With the first cut of the reset, RST_N simply followed VIN down on ss_hot
+and was never asserted. The mirror gate sx held about 0.55 V through the dip, and at 85 C on ss
+the mirror sank more than the lvt pull-up could source at 0.8 V. The resistor pull-up of the
+trip fix above holds det at VIN whatever its threshold, and the same bench now asserts RST_N on
+every corner (tt, ss_cold, ss_hot and ff_hot, also fs and sf at -40 and 85 C).
 
-The cause is the mirror gate sx. Its discharge diode to VIN only takes it down to about 0.55 V
-within the dip, and at 85 C on ss the mirror still sinks more at that gate voltage than the lvt
-pull-up can source at 0.8 V, so det stays below 40 mV and good stays high throughout.
-
-Fix (not made yet): sx needs a path to VSS that empties the mirror gates within about a
-microsecond once the stack stops conducting, sized together with the rising trip that it moves,
-or the pull-up on det must be stronger at low VIN. Until then a brown-out on ss_hot can upset
-the flip-flops without a reset. The dip stays on the pending list as por-brownout.
+Shorter dips are still missed. In scratch runs with dips to 0.3 to 1.2 V and 1 us edges, dips of
+10 and 40 us were caught at all four corners, but 1 us dips were missed everywhere (except 0.3 V
+on ff_hot), and 3 us dips were missed on ss_hot and on ff_hot above 0.3 V, and at 0.3 and 1.2 V
+on tt. The sx discharge diode and the timer cannot follow a microsecond dip. Catching them needs
+a supply-drop path that does not wait for det, for example a pfet whose source sits on a
+capacitor held near the last good VIN and whose gate is on VIN, pulling det high and emptying the
+timer once VIN falls about one threshold below it. The dips stay on the pending list as
+por-brownout.
