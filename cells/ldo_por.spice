@@ -21,7 +21,7 @@ XPORM1A det sx m1 VSS sky130_fd_pr__nfet_01v8 w=2.2 l=20 ad=0.638 as=0.638 pd=2.
 XPORM1B m1 sx VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=20 ad=0.638 as=0.638 pd=2.78 ps=2.78
 
 * hysteresis
-* 40 % more pull-down once the level is good, 40 to 55 mV on 1 to 10 ms ramps
+* 40 % more pull-down once the level is good, 39 to 56 mV on 1 to 10 ms ramps
 XPORH1A dh sx h1 VSS sky130_fd_pr__nfet_01v8 w=1.3 l=20 ad=0.377 as=0.377 pd=2.18 ps=2.18
 XPORH1B h1 sx h2 VSS sky130_fd_pr__nfet_01v8 w=1.3 l=20 ad=0.377 as=0.377 pd=2.18 ps=2.18
 XPORH1C h2 sx VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=20 ad=0.377 as=0.377 pd=2.18 ps=2.18
@@ -47,7 +47,7 @@ XPORB2N bad good VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XPORB2P bad good VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
 
 * delay timer
-* Reset is held for a further 4.6 to 8.4 us after the trip on a 5 us ramp to full VIN. Four
+* Reset is held for a further 4.6 to 8.4 us after the trip on 5 to 10 us ramps. Four
 * long pfets charge the capacitor with 70 to 200 nA at full VIN and a third or less of that
 * near the trip, so on 1 to 10 ms ramps the delay stretches to 9.5 to 20 us.
 XPORT1 t1 VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1 ps=1
