@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SYSTEM_FRAMES := idle:12 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:36 good:1:0:1 idle:12 good:2:0:1 idle:12 good:3:1:1 idle:36 exit idle:8
+SYSTEM_FRAMES := idle:12 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:24 good:1:0:1 idle:8 good:2:0:1 idle:8 good:3:1:1 idle:24 exit idle:8
 FRAMES := build/frames/sink.sp build/frames/system.sp
 TT_BENCHES := vout psr loop droop
 

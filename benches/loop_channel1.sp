@@ -17,8 +17,10 @@ vinj vfba vfbd dc 0 ac 0
 iinj 0 vfbd dc 0 ac 0
 
 * Without stepping the operating point starts from the nodesets. Gmin stepping drops them and
-* settles in the reset state.
-.options gminsteps=0 srcsteps=0
+* settles in the reset state. On ff_hot Newton alone does not converge and ngspice falls back to
+* its transient operating point, which keeps the state and finishes in seconds with KLU (minutes
+* without it). The check above the AC runs makes sure that the state held.
+.options gminsteps=0 srcsteps=0 klu
 
 .control
 set num_threads=1

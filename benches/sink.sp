@@ -15,6 +15,12 @@ vload lset 0 1
 xload vout 0 lset follow_load
 cext vout 0 10p
 
+* trtol=1 makes the step follow each clock edge through the flip-flops: with the default, at ff
+* a whole edge and the flip-flops' outputs fell into one 1 ns step, and a counter took a wrong value
+.options trtol=1
+* KLU: half again as fast on the whole chip's transient
+.options klu
+
 .control
 set num_threads=1
 save i(vin) v(xchip.sink_on) v(xchip.sink_en) v(xchip.xtop.nb) v(xchip.xtop.vrep) v(vout)

@@ -28,6 +28,12 @@ vrelay relay 0 pwl(0 0 7.25u 0 7.27u 1 9.25u 1 9.27u 0 19.75u 0 19.77u 1 22.25u 
 srelay forced atest relay 0 tester_relay
 .model tester_relay sw vt=0.5 vh=0 ron=1 roff=1e12
 
+* trtol=1 makes the step follow each clock edge through the flip-flops: with the default, at ff
+* a whole edge and the flip-flops' outputs fell into one 1 ns step, and a counter took a wrong value
+.options trtol=1
+* KLU: half again as fast on the whole chip's transient
+.options klu
+
 .control
 set num_threads=1
 save v(vin) v(vout) v(atest) v(force) v(relay) i(vforce) v(xchip.xtop.vrep) v(xchip.sink_on)

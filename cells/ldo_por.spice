@@ -1,7 +1,7 @@
 * ldo_por: power-on reset for the test controller, joined with EN
 .subckt ldo_por VIN VSS EN RST_N
 
-* RST_N stays low until VIN has passed 1.22 to 1.48 V and a further 4.6 to 20 us, so the
+* RST_N stays low until VIN has passed 1.24 to 1.48 V and a further 4.6 to 20 us, so the
 * controller never powers up in test mode with EN tied to VIN.
 
 * level detector stack
@@ -21,7 +21,7 @@ XPORM1A det sx m1 VSS sky130_fd_pr__nfet_01v8 w=2.2 l=20 ad=0.638 as=0.638 pd=2.
 XPORM1B m1 sx VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=20 ad=0.638 as=0.638 pd=2.78 ps=2.78
 
 * hysteresis
-* 40 % more pull-down once the level is good, 39 to 56 mV on 1 to 10 ms ramps
+* 40 % more pull-down once the level is good
 XPORH1A dh sx h1 VSS sky130_fd_pr__nfet_01v8 w=1.3 l=20 ad=0.377 as=0.377 pd=2.18 ps=2.18
 XPORH1B h1 sx h2 VSS sky130_fd_pr__nfet_01v8 w=1.3 l=20 ad=0.377 as=0.377 pd=2.18 ps=2.18
 XPORH1C h2 sx VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=20 ad=0.377 as=0.377 pd=2.18 ps=2.18
@@ -29,10 +29,18 @@ XPORHS det good dh VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 
 * pull-up against the mirror, 5.2 MOhm
 * A resistor, because an lvt pfet here moved the trip by 0.3 to 0.4 V between fs and sf, where
-* the stack's nfets barely move. With nfets alone setting it, the rising trip is 1.38 to 1.48 V
-* at -40 C and 1.22 to 1.33 V at 85 C. The length sets it (1.35 V at tt), and the resistor
-* draws 0.35 uA at 1.8 V once the level is good.
-XPORR1 VIN det VSS sky130_fd_pr__res_xhigh_po w=0.35 l=700
+* the stack's nfets barely move. Ten res_high_po units in series, since res_xhigh_po loses its
+* temperature coefficient in ngspice. The length sets the trip.
+XPORR1 VIN r1 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORR2 r1 r2 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORR3 r2 r3 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORR4 r3 r4 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORR5 r4 r5 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORR6 r5 r6 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORR7 r6 r7 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORR8 r7 r8 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORR9 r8 r9 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORR10 r9 det VSS sky130_fd_pr__res_high_po w=0.35 l=514
 
 * ramp kick
 * The mirror gates can still hold charge from a previous ramp. This capacitor holds det up

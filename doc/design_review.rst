@@ -49,15 +49,20 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - Blocks psr_100k
      - The slow path crosses the fast path near 150 to 200 kHz, set by CE and the CS stage's
        low gm.
-     - Row psr_100k at 20 and 100 pF on every corner. The model's split of the two paths is
-       not built yet.
+     - Row psr_100k at 20 and 100 pF on every corner. The model fitted on the extracted core
+       puts the crossing of the two paths near 290 kHz at tt (``make model``), above the planned
+       200 kHz, and its PSR at 100 kHz agrees with the chip's within 0.7 to 1.2 dB at the four
+       corners (model bench, ``signoff sim``).
    * - DR5
      - Selecting VFB or VG on the mux loads the loop with ATEST's 10 pF.
      - Two test channels unusable
      - A 500 kOhm res_high_po sits ahead of the VG and VFB gates in ``ldo_mux``.
      - ``mux_block`` prints the load the selected mux adds on VFB at 2 MHz. The system bench
-       holds VOUT within 3 % while channels 1 and 2 are selected and at each change. Loop runs
-       with channel 1 or 2 selected are not built yet.
+       holds VOUT within 3 % while channels 1 and 2 are selected and at each change. The
+       loop_channel1 and loop_channel2 benches start the controller in test mode on that channel
+       from generated nodesets. Rows pm_channel1 and pm_channel2 at 0.1 mA and 100 pF gave 53.5
+       and 53.6 degrees at tt, 55.0 and 55.2 at ss_cold and 53.1 and 53.1 at ss_hot
+       (``signoff sim``, extracted core).
    * - DR6
      - The sink's gate charge came from the core's bias line.
      - Function, and the production droop reading
@@ -75,7 +80,9 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - The tester read the sink current through an uncalibrated resistor.
      - Production margin
      - The tester calibrates the replica resistor on ATEST with channel 3 selected.
-     - ``make tester`` is not built yet and stands in the pending list.
+     - ``make tester`` (not in CI) calibrates the path on channel 3 and subtracts the mux switch,
+       which it measures on channel 0. Its sink reads were within -2.9 to +3.1 % of the
+       transistors' current at the four corners (the datasheet has the table).
    * - DR9
      - CI would take 35 to 55 minutes.
      - Misses the 30-minute aim
@@ -95,10 +102,8 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - EN tied to VIN at power-up: the controller's flip-flops can power up in test mode and
        nothing clears them, because TCLK never runs.
      - Sinks 5 mA from the output with no key
-     - A power-on reset (now the cell ``ldo_por``) holds the controller's reset (RST_N) low until VIN has
-       passed 1.3 to 1.5 V and a further 4 to 10 us, and then follows EN. In scratch runs of the
-       reset circuit alone it handled VIN ramps of up to 200 us at every corner. On the hot
-       corners a slower ramp can release the reset before VIN reaches 1.4 V.
+     - A power-on reset (now the cell ``ldo_por``) holds the controller's reset (RST_N) low until
+       VIN has passed 1.25 to 1.48 V and a further 4.6 to 19 us, and then follows EN.
      - The powerup bench ramps VIN over 10 us with EN tied to it, and the row powerup_test_off
        holds the sum of the test outputs under 0.16 V. The dip is covered by DR11's bench.
    * - DR10
@@ -119,10 +124,10 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - Layout risk, and cases too slow to run
      - The reset is its own schematic cell ``ldo_por`` with a block bench, ``por_block``, for a
        1 ms ramp, a 10 us ramp and a dip to 0.8 V for 10 us.
-     - ``por_block`` at the four corners (``signoff sim``): release 9.4 to 16.8 us after the
-       trip on the 1 ms ramp and 4.4 to 8.1 us on the 10 us ramp. The dip resets the controller
-       at tt, ss_cold and ff_hot but not on ss_hot, which stays open (see the design failure
-       notes and the pending list).
+     - ``por_block`` at the four corners (``signoff sim``, resistor pull-up): trip 1.246 to
+       1.467 V and release 10.4 to 16.3 us after it on the 1 ms ramp, 4.6 to 8.2 us on the
+       10 us ramp. The 10 us dip to 0.8 V resets the controller at every corner. Shorter dips
+       stay open (see the review of the power-on reset below).
    * - DR12
      - At 0.1 mA on ss_hot the pass device carries 0.186 mA in weak inversion with 2.44 mS,
        so the pass pole sits 3.4 times crossover at 100 pF, not the plan's three.
@@ -136,6 +141,59 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - PSR margin at a crossing outside CI
      - None needed now. PSR there was 34.2 dB at 100 kHz on the schematic.
      - The psr bench at that crossing with the core extracted has not been run yet.
+
+Review of the power-on reset
+----------------------------
+
+Moving the power-on reset into its own cell changed the architecture, so the cell had the same
+kind of review. The reviewer had the specification, the plan, the cell, its place in the chip and
+its block bench, and worked ramps from 1 us to 10 ms, stalls, ramps down and back up, dips of
+several depths and lengths, EN toggling, and the extra process corners fs and sf at both
+temperature ends. Runs were of the cell alone on the schematic, with 1 kOhm from EN to VIN and
+30 fF on RST_N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result so far
+   * - P1
+     - On fs at -40 C the level detector never tripped on a 1 ms ramp to 1.6 V (rising trip
+       1.688 V), so the controller stayed in reset. The lvt pfet pull-up moved the trip by 0.3
+       to 0.4 V between fs and sf, while the stack's nfets barely move.
+     - Test mode unusable at a corner inside the range
+     - The pull-up is now ten res_high_po units in series (5.2 MOhm), and the hysteresis leg is
+       wider. See the design failure note on the reset's trip.
+     - ``por_block`` (``signoff sim``): slow-ramp trip 1.352 V at tt, 1.467 ss_cold, 1.305
+       ss_hot, 1.246 ff_hot, 1.479 at fs -40 C and 1.241 at sf 85 C, all at 1.6 V or below.
+       The powerup bench's rows at the four corners are in CI.
+   * - P2
+     - Dips with 1 us edges of 3 us or less, to 0.3 to 1.2 V, were missed at every corner, and
+       on ss_hot 10 us dips to 0.4 to 0.8 V were missed.
+     - Low. A dfrtp_1 of the controller kept both states through 10 us at 0 V in the
+       reviewer's runs
+     - The resistor pull-up of P1 catches the 10 us dips. A supply-drop path for the shorter
+       dips is not built.
+     - ``por_block``: the 10 us dip to 0.8 V is caught at the four corners. Dips of 3 us or less
+       stay on the pending list.
+   * - P3
+     - The cell's comments gave 60 to 100 mV of hysteresis and 4 to 10 us of release, where the
+       runs gave 36 to 56 mV and 9.7 to 17.5 us.
+     - Documentation
+     - Comments rewritten with the figures of the new cell.
+     - Scratch runs of the cell at nine process and temperature corners, with a single
+       res_xhigh_po pull-up of the same value: hysteresis 41 to 56 mV, release 8 to 19 us after
+       the trip on a 1 ms ramp. The res_high_po chain that replaced it, because res_xhigh_po
+       loses its temperature coefficient in ngspice, was run only in ``por_block`` (P1).
+
+Held in the review: one clean release on every ramp from 1 us to 10 ms at the four corners,
+reset held through a 2 ms stall at 1.2 V, no false reset on a 1.6 to 1.95 V step with edges down
+to 10 ns, and about 1 uA drawn from VIN. The reset was not run with mismatch or with the
+controller on transistors during a dip.
 
 Crossings
 ---------

@@ -88,9 +88,25 @@ through a clock edge left them in the wrong state. We went through three fixes i
    delay that a hold repair would add. The system bench then gave function_ok of 1 at tt, ss_cold
    and ss_hot, and the sink bench read 4.66 mA at tt (``signoff sim``, before the final CI run).
 
-The controller alone in its smoke run at tt (``make ctrl-smoke``) still gives SINK_ON one TCLK
-cycle short (3.75 us against 4 us) with these loads, while the sink bench holds it for 4 us. That
-run is not part of CI and stays on the pending list.
+The system bench on ff_hot still missed the frame for channel 1. A debug run that saved every
+register showed the frame's bit counter going from 6 to 15 at one rising edge. Around that edge
+ngspice had taken one 1 ns step in which the clock buffer's output, every flip-flop's output and
+the counter's next state all switched, followed by trapezoidal ringing of about 0.1 V. One
+solved step with no time order in it acts as a zero hold time, so the "hold race" of step 3 was
+the simulator's, not the circuit's. The OpenROAD flow confirms this from the other side: its
+least hold slack at the fast corner is 0.22 ns without any delay cell.
+
+5. ``.options trtol=1`` in the benches that clock the controller. The step now follows each
+   edge (the clock buffer's output rises over about 0.4 ns in six steps and the flip-flops'
+   outputs follow 0.3 ns later), and the decoded register states of a 5.5 us run on ff_hot
+   matched the logic at every edge. Gear integration, ``chgtol=1e-16`` and a 5 ns or no step
+   ceiling with ``trtol=1`` each gave wrong states in the same 5.5 us run. The hold buffers of
+   step 4 were then taken out, so the SPICE netlist has exactly the gates that the logic,
+   reset and flow benches see. The system bench gave function_ok of 1 at tt and ff_hot
+   (``signoff sim``, 35 minutes of wall time a corner on a shared machine).
+
+The price is time. The system bench's transient takes about twice as long as with the default
+tolerance, which puts CI over its 30-minute aim.
 
 The step guard of ``scripts/frames.py`` is no longer used by any bench.
 
@@ -125,12 +141,13 @@ the falling one 1.648 V, so RST_N stayed low for good inside the operating range
 of the stack. The kit moves the lvt pfet's threshold by about 0.15 V on fs and sf and the nfets'
 by less than 0.03 V, so the pull-up alone moved the trip by 0.3 to 0.4 V.
 
-Fix: det is pulled up by a 5.2 MOhm xhigh_po resistor, so only nfets and a resistor set the trip,
-and the hysteresis leg is 40 % of the mirror instead of 15 %, because the resistor's current
-rises less steeply with VIN than the pfet's did. In the same scratch runs the rising trip is now
-1.35 V at tt, 1.38 to 1.48 V at -40 C and 1.22 to 1.33 V at 85 C over ss, ff, fs and sf, with
-41 to 56 mV of hysteresis. ``signoff sim`` of ``por_block`` gives 1.47 V on fs at -40 C and
-1.39 V on sf at -40 C, both with VIN at 1.6 V.
+Fix: det is pulled up by a 5.2 MOhm resistor, so only nfets and a resistor set the trip, and
+the hysteresis leg is 40 % of the mirror instead of 15 %, because the resistor's current rises
+less steeply with VIN than the pfet's did. The first version used one res_xhigh_po, which loses
+its temperature coefficient in ngspice, so the resistor is now ten res_high_po units in series.
+With them, ``signoff sim`` of ``por_block`` gives a slow-ramp trip of 1.352 V at tt, 1.467 V on
+ss_cold, 1.305 V on ss_hot, 1.246 V on ff_hot, 1.479 V on fs at -40 C and 1.241 V on sf at
+85 C, every one at or below 1.6 V less 120 mV.
 
 Power-on reset missed short VIN dips (open)
 -------------------------------------------
@@ -140,9 +157,9 @@ In the reset's block bench (``signoff sim`` of ``por_block``), VIN dips from ful
 and was never asserted. The mirror gate sx held about 0.55 V through the dip, and at 85 C on ss
 the mirror sank more than the lvt pull-up could source at 0.8 V. The resistor pull-up of the
 trip fix above holds det at VIN whatever its threshold, and the same bench now asserts RST_N on
-every corner (tt, ss_cold, ss_hot and ff_hot, also fs and sf at -40 and 85 C).
+every corner (tt, ss_cold, ss_hot and ff_hot, and fs at -40 C and sf at 85 C).
 
-Shorter dips are still missed. In scratch runs with dips to 0.3 to 1.2 V and 1 us edges, dips of
+Shorter dips are still missed. In scratch runs of the res_xhigh_po version with dips to 0.3 to 1.2 V and 1 us edges, dips of
 10 and 40 us were caught at all four corners, but 1 us dips were missed everywhere (except 0.3 V
 on ff_hot), and 3 us dips were missed on ss_hot and on ff_hot above 0.3 V, and at 0.3 and 1.2 V
 on tt. The sx discharge diode and the timer cannot follow a microsecond dip. Catching them needs

@@ -20,7 +20,7 @@ $(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v &: rtl/ldo_ctrl.sv synth/ld
 
 $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic $(CTRL_CHANNELS) &: $(CTRL_BUILD)/ldo_ctrl.json scripts/ctrl_netlist.py $(CTRL_CELLS)
 	python3 scripts/ctrl_netlist.py $(CTRL_BUILD)/ldo_ctrl.json -o $(CTRL_BUILD)/ldo_ctrl.spice \
-		--cells $(CTRL_CELLS) --hold-buffer sky130_fd_sc_hd__dlygate4sd3_1 --nodeset $(CTRL_BUILD)/ldo_ctrl_reset.nodeset --instance $(CTRL_INSTANCE) \
+		--cells $(CTRL_CELLS) --nodeset $(CTRL_BUILD)/ldo_ctrl_reset.nodeset --instance $(CTRL_INSTANCE) \
 		--test-state-ic $(CTRL_BUILD)/ldo_ctrl_test_state.ic \
 		--channel-nodeset 1 $(CTRL_BUILD)/ldo_ctrl_channel1.nodeset --channel-nodeset 2 $(CTRL_BUILD)/ldo_ctrl_channel2.nodeset
 

@@ -9,6 +9,9 @@ ldo_ctrl gate netlist smoke run at tt, 1.8 V, 27 C
 .include build/ctrl/ldo_ctrl_reset.nodeset
 .temp 27
 .options klu
+* trtol=1 makes the step follow each clock edge through the flip-flops: with the default, at ff
+* a whole edge and the flip-flops' outputs fell into one 1 ns step, and a counter took a wrong value
+.options trtol=1
 
 * Same hierarchy as the chip, so the nodesets written for xchip.xctrl apply here too
 .subckt smoke_chip vin vss tclk tdi en sel0 sel1 sel2 sel3 sink_on sink_en

@@ -47,7 +47,13 @@ instantiates `ldo_chip`.
 The kit's cell netlists carry no junction areas, so `scripts/ctrl_netlist.py` writes its own copy
 of each cell that the controller uses, with as, ad, ps and pd on every device from its width, an
 estimated wire load on every net of the gate netlist (1 fF and 0.5 fF a pin) and 1 fF on every
-inner net of a cell. These loads are estimates, not an extraction.
+inner net of a cell. These loads are estimates, not an extraction. The benches that clock the
+controller (system, sink and the production test) run with a 1 ns step ceiling and
+`.options trtol=1`. With ngspice's default truncation tolerance a whole clock edge and the
+flip-flops' new outputs could fall into one time step, which acts as a hold violation that the
+circuit does not have (see the design failure notes).
+
+The [datasheet](doc/datasheet.md) describes the IP for an integrator.
 
 ## Layout
 
@@ -74,6 +80,47 @@ signs off the core and reruns vout, psr and loop at tt on the extracted core.
 | TCLK | 4 MHz through 1 kOhm, 10 ns edges | Tester clock |
 | TDI | 1 kOhm, 10 ns edges, idles low | Serial frames |
 | ATEST | 10 pF and 10 MOhm | Analog test pin |
+
+## Test controller
+
+The controller's own bench (`logic`, `tests/logic/`) runs the RTL in Icarus against a reference
+model, with good, wrong-key, cut-off and stray-edge frames. The reset bench (`reset`) simulates
+the gate netlist from `make ctrl-netlist` in Icarus with the kit's Verilog cell models. It starts
+from unknown registers with TCLK running, pulls the reset low and releases it, then sends a good
+frame and an exit frame. Any X or Z on an output is counted in unknown_outputs and any wrong value
+in wrong_outputs. It takes about a second.
+
+`make flow` (the `flow` bench) places and routes the same gate netlist with the stock OpenROAD flow
+on sky130hd, with the ss_100C_1v60 and ff_n40C_1v95 libraries, a 5 % derate and TCLK at 250 ns. It
+prints route violations and the worst setup and hold slack from the flow's own log and report, in
+about 2 minutes on two threads. Its output stays under `build/flow`. The flow's hold repair adds no
+buffer, since the least hold slack is 0.22 ns at the fast corner.
+
+## Model
+
+The Python model in `model/` fits the regulator at a corner from block benches that it runs on
+the extracted core: the pass device at 0.1, 1 and 10 mA, the follower into the pass gate, and the
+error and parallel amplifiers with VP held where the follower needs it. It solves the VP and VOUT
+node equations for the two-path loop gain, for PSR against frequency with the pass device's
+injection and gds, for the output noise from each block's noise density, and for the output
+voltage. The `model` bench also runs the whole chip's PSR at 10 mA with 20 and 100 pF, and the
+row model_psr holds the two within 3 dB at 100 kHz. `make model CORNER=ss_hot` prints the
+parameters and writes the PSR and noise curves to `build/model/`.
+
+## Production test
+
+`make tester` runs the production procedure at each corner through the pins alone, with the
+replica resistor calibrated by two forced voltages on ATEST. It prints the droop and the sink
+current as read beside the sink current from the transistors, and a read more than 10 % off as
+a miss. Each corner takes about 25 minutes (`make -j2 tester` runs two at once). CI does not run
+it. The procedure and its last figures are in the datasheet.
+
+## Crossings
+
+`make crossings` runs every bench once, with the core extracted, at the crossings that CI does
+not run: ff at 1.6 V and 85 C, ff at 1.95 V and -40 C, ss at 1.6 V and 85 C with low passives,
+and tt with high and with low passives. `scripts/crossings.py` writes the configurations for it
+into `build/crossings/`. The results are in the design review's Crossings section.
 
 ## Results
 
@@ -139,16 +186,29 @@ part of this repository. It judges every row of the specification from the bench
 
 ## Build and test
 
+The machine needs ngspice, Yosys, Icarus, Magic, Netgen, KLayout, OpenROAD with its flow scripts
+in `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, and the `signoff` command. The Python packages
+are installed by one set-up command:
+
+```
+python3 -m pip install pytest matplotlib
+```
+
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the controller and writes its SPICE netlist, reset nodesets and test-mode start state, the TCLK and TDI sources of the test-mode benches, and draws the core into `build/layout/` |
+| `make` | Synthesises the controller and writes its SPICE netlist, its reset, test-mode and channel states, the TCLK and TDI sources of the test-mode benches, and draws the core into `build/layout/` |
 | `make layout` | Draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows) and reruns vout, psr and loop at tt on the extracted core |
 | `make layout-png` | Writes `doc/core_layout.png` |
 | `make ldo-tt` | Runs the whole regulator at typical and prints VOUT, PSR, phase margin and droop |
+| `make model CORNER=ss_hot` | Fits the model at a corner and prints it beside the transistors, with its PSR and noise curves in `build/model/` |
+| `make model-plots` | Writes the model's ss_hot curves into `doc/` |
+| `make datasheet-plots` | Writes the loop gain, load step and start-up curves into `doc/` |
+| `make flow` | Places and routes the controller with the stock OpenROAD flow |
+| `make tester` | Runs the production procedure at the four corners |
+| `make crossings` | Runs every bench at the crossings outside CI |
+| `make ctrl-smoke` | Runs the controller alone on transistors at tt |
 | `make test` | What CI runs: the Python tests, the controller bench in Icarus, then `signoff run` on every configuration in `signoff/` |
 
-CI runs `.ci/run`, which installs what the checks use and calls `make test`. The CI run of
-commit 6db8048 took 45 minutes on 8 cores, 41 of them in the spec check, with the system bench
-near 23 minutes a corner. The step guard that made it that slow is gone. The system bench now runs
-with a 1 ns step ceiling and took 17 to 20 minutes a corner in `signoff sim` runs with four
-corners side by side. The CI time of the present design has not been measured yet.
+CI runs `.ci/run`, which installs what the checks use and calls `make test`.
+
+CI_TIME
