@@ -114,10 +114,10 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
        with the netlist, ramps VIN from 1.0 V where the cells hold state, and requires every
        test output to clear. The row powerup_release holds the release to 2 to 12 us after the
        level trip. The fault rst_tied_to_en ties RST_N to EN.
-     - Powerup bench (``signoff sim``, before the final CI run): release 5.07, 7.33, 8.26 and
-       4.60 us after the trip at tt, ss_cold, ss_hot and ff_hot, every test output cleared from
-       a start of 6 V summed. With the fault the release is never found and both powerup rows
-       fail at tt and ss_cold.
+     - Powerup bench (``signoff sim``, with the resistor pull-up of the reset): release 5.25,
+       7.37, 8.32 and 4.85 us after the trip at tt, ss_cold, ss_hot and ff_hot, every test
+       output cleared from a start of 6 V summed. With the fault the release is never found and
+       both powerup rows are missed at tt.
    * - DR11
      - The power-on reset sat inside the drawn core, beside the input pair, and its ramps and
        dips could only be run on the whole chip.

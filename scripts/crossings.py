@@ -85,8 +85,8 @@ def write(config_path, out_folder):
         with open(limits_out, "w") as handle:
             handle.write(limits + "\n" + corner_tables())
         tomllib.loads(open(limits_out).read())
-        body = HEADER.format(source=config_path) + re.sub(
-            r'^include\s*=.*$', f'include = "{limits_out}"', config_text, count=1, flags=re.MULTILINE)
+        body = HEADER.format(source=config_path) + rows_without_corner_lists(re.sub(
+            r'^include\s*=.*$', f'include = "{limits_out}"', config_text, count=1, flags=re.MULTILINE))
     else:
         raise CrossingError(f"{config_path}: expected at most one included limits file")
     out = os.path.join(out_folder, os.path.basename(config_path))
