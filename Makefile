@@ -56,13 +56,24 @@ test: tools kit all pytest logic signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed when all are done.
 signoff:
 	@echo "== pending (signoff/pending): rows, cells and faults not met or not built yet"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff-logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); $(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1; rc=$$?; \
+	    echo "signoff run $$config: exit $$rc after $$(( $$(date +%s) - start )) s" >> build/signoff-logs/$$name.log; \
+	    exit $$rc ) & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat build/signoff-logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -102,11 +102,12 @@ least hold slack at the fast corner is 0.22 ns without any delay cell.
    matched the logic at every edge. Gear integration, ``chgtol=1e-16`` and a 5 ns or no step
    ceiling with ``trtol=1`` each gave wrong states in the same 5.5 us run. The hold buffers of
    step 4 were then taken out, so the SPICE netlist has exactly the gates that the logic,
-   reset and flow benches see. The system bench gave function_ok of 1 at tt and ff_hot
-   (``signoff sim``, 35 minutes of wall time a corner on a shared machine).
+   reset and flow benches see. The system bench gave function_ok of 1 at tt, ss_cold, ss_hot
+   and ff_hot (``signoff sim``, 35 to 44 minutes of wall time a corner on a shared machine).
 
-The price is time. The system bench's transient takes about twice as long as with the default
-tolerance, which puts CI over its 30-minute aim.
+The price is time. The system bench's transient took about twice as long as with the default
+tolerance. KLU (``.options klu``) won most of it back: the ff_hot run took 26 minutes instead of
+35 on the same shared machine, with every figure of the run unchanged to the last digit printed.
 
 The step guard of ``scripts/frames.py`` is no longer used by any bench.
 
