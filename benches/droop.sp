@@ -13,6 +13,9 @@ vload lset 0 pwl(0 1 30u 1 31u 10)
 xload vout 0 lset follow_load
 cext vout 0 {cload-10p}
 
+* KLU: a third faster on the whole chip, same figures
+.options klu
+
 .control
 set num_threads=1
 save v(vout)

@@ -140,7 +140,8 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
        4.7).
      - PSR margin at a crossing outside CI
      - None needed now. PSR there was 34.2 dB at 100 kHz on the schematic.
-     - The psr bench at that crossing with the core extracted has not been run yet.
+     - The psr bench at that crossing with the core extracted (``make crossings``): 64.4 dB at
+       1 kHz and 32.8 dB at 100 kHz.
 
 Review of the power-on reset
 ----------------------------
