@@ -199,9 +199,20 @@ controller on transistors during a dip.
 Crossings
 ---------
 
-The corners that CI does not run were each run once with ``signoff sim`` and a scratch copy of
-the configuration whose corners were replaced by these crossings, for the vout, psr and loop
-benches. Every row those benches feed was met.
+``make crossings`` ran every bench once at each corner that CI does not run, with the core
+extracted, from configurations that ``scripts/crossings.py`` writes with the corners replaced.
+Every row was met at every crossing except the stretch row on undershoot (40 mV), missed on ff
+at 1.6 V and 85 C (43.1 mV) and on ss with low passives (42.5 mV). The block benches, which print
+figures and have no rows, worked at every crossing: the sink block gave 4.63 to 4.81 mA with its
+bias line moving 17 to 27 mV at the edge, the mux's VG and VFB channels read 19 to 32 mV low
+through their series resistors (the most with high passives), and the reset's dip to 0.8 V for 10 us was
+caught every time.
+
+The sweep ran while the design was still changing. The two ff crossings ran with the reset's
+earlier lvt pull-up and with the controller's hold buffers, and their sink and power-up runs used
+the default truncation tolerance. The ss and tt crossings ran with the reset's resistor pull-up.
+The iq run at tt with low passives was lost when the sweep was stopped and has not been rerun.
+The whole-circuit system bench is not part of the sweep.
 
 .. list-table::
    :header-rows: 1
@@ -209,27 +220,62 @@ benches. Every row those benches feed was met.
    * - Crossing
      - VOUT (V)
      - PSR 1 kHz / 100 kHz (dB)
-     - Least phase margin (deg) / gain margin (dB)
+     - Least PM (deg) / GM (dB)
+     - Undershoot (mV) / settle (us)
+     - Noise (uV) / iq (uA)
+     - Sink (mA)
+     - Startup (us)
+     - Power-up release (us) / reset trip (V)
+     - pa_gm (uS) / buf (MHz) / ea (dB)
    * - ff, 1.6 V, 85 C, low R and C
      - 1.1994 to 1.1996
-     - 63.5 / 34.2
-     - 52.2 / 18.6
+     - 64.4 / 32.8
+     - 52.5 / 18.9
+     - 43.1 / 1.44
+     - 46.4 / 200.1
+     - 4.59
+     - 1.17
+     - 6.35 / 1.287
+     - 49.3 / 84 / 81.7
    * - ff, 1.95 V, -40 C, low R and C
-     - 1.1996 to 1.1997
-     - 73.5 / 38.7
-     - 54.1 / 18.2
+     - 1.1997 to 1.1998
+     - 73.7 / 37.4
+     - 54.5 / 18.6
+     - 23.1 / 0.28
+     - 35.1 / 206.8
+     - 4.63
+     - 1.03
+     - 3.46 / 1.530
+     - 69.7 / 134 / 86.2
    * - ss, 1.6 V, 85 C, low R and C
-     - 1.1995 to 1.1997
-     - 68.7 / 33.8
-     - 50.4 / 17.4
+     - 1.1996 to 1.1998
+     - 69.1 / 32.7
+     - 50.7 / 17.6
+     - 42.5 / 1.40
+     - 45.8 / 200.2
+     - 4.71
+     - 1.31
+     - 8.23 / 1.369
+     - 51.0 / 85 / 84.2
    * - tt, 1.8 V, 27 C, high R and C
-     - 1.1996 to 1.1997
-     - 72.7 / 32.1
-     - 54.4 / 19.1
+     - 1.1997 to 1.1998
+     - 73.0 / 31.0
+     - 54.7 / 19.3
+     - 37.6 / 1.43
+     - 42.2 / 174.7
+     - 4.60
+     - 1.35
+     - 5.27 / 1.329
+     - 57.9 / 103 / 85.5
    * - tt, 1.8 V, 27 C, low R and C
-     - 1.1996 to 1.1997
-     - 72.6 / 36.0
-     - 52.0 / 17.7
+     - 1.1997 to 1.1998
+     - 72.9 / 34.7
+     - 52.4 / 17.9
+     - 32.8 / 1.23
+     - 41.2 / not run
+     - 4.71
+     - 1.09
+     - 5.22 / 1.385
+     - 57.9 / 103 / 85.5
 
-The least phase margin sits at 0.1 mA and 100 pF at every crossing. The sink, droop, noise,
-startup and block benches have not been run at the crossings.
+The least phase margin sits at 0.1 mA and 100 pF at every crossing.
