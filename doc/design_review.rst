@@ -88,7 +88,9 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - Misses the 30-minute aim
      - The vout bench is an operating point with the controller's reset nodesets, TCLK is 4 MHz,
        and faults aim at short rows or LVS.
-     - The CI log's time for each configuration, recorded in the README.
+     - Not met. The CI run of commit 30fca4c took 66 minutes on 8 cores, with the system bench
+       (about 25 minutes a corner with the tolerance it needs) started last. The README records
+       each configuration's time.
    * - R10
      - The AC and noise benches start from an operating point in which nothing has reset the
        controller, so the sink could be on and move the pass pole.
@@ -133,8 +135,8 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
        so the pass pole sits 3.4 times crossover at 100 pF, not the plan's three.
      - Phase margin after extraction
      - The sizing comments give the measured figures. No change to the divider yet.
-     - Loop bench at 0.1 mA and 100 pF on the extracted core: 53.1 degrees on ss_hot
-       (``signoff sim`` before the final CI run). The CI run covers every corner.
+     - Loop bench at 0.1 mA and 100 pF on the extracted core, CI run of commit 30fca4c: 53.1
+       degrees on ss_hot, and 52.4 to 55.0 degrees over the four corners.
    * - DR13
      - The pass device is near triode at ff, 1.6 V, 85 C, 10 mA (VSD less VDSAT 100 mV, gm/gds
        4.7).
@@ -211,7 +213,8 @@ caught every time.
 The sweep ran while the design was still changing. The two ff crossings ran with the reset's
 earlier lvt pull-up and with the controller's hold buffers, and their sink and power-up runs used
 the default truncation tolerance. The ss and tt crossings ran with the reset's resistor pull-up.
-The iq run at tt with low passives was lost when the sweep was stopped and has not been rerun.
+The iq run at tt with low passives was lost when the sweep was stopped and was run again by
+itself.
 The whole-circuit system bench is not part of the sweep.
 
 .. list-table::
@@ -272,7 +275,7 @@ The whole-circuit system bench is not part of the sweep.
      - 72.9 / 34.7
      - 52.4 / 17.9
      - 32.8 / 1.23
-     - 41.2 / not run
+     - 41.2 / 203.7
      - 4.71
      - 1.09
      - 5.22 / 1.385
