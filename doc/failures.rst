@@ -168,3 +168,17 @@ a supply-drop path that does not wait for det, for example a pfet whose source s
 capacitor held near the last good VIN and whose gate is on VIN, pulling det high and emptying the
 timer once VIN falls about one threshold below it. The dips stay on the pending list as
 por-brownout.
+
+Test-channel loop runs came up in reset
+---------------------------------------
+
+The loop benches with channel 1 or 2 selected seed the controller's flip-flops in test mode with
+generated nodesets. At tt the operating point still came up with every test output low. ngspice
+had fallen back to gmin stepping, which drops the nodesets, and the gmin path to ground pulled
+the latches into their reset state. With ``gminsteps=0 srcsteps=0`` the state held at tt, but on
+ff_hot Newton alone did not converge and the transient operating point ran for half an hour.
+
+Fix: no gmin or source stepping, and KLU, so that on ff_hot the transient operating point keeps
+the state and finishes in seconds. Each deck checks that the selected SEL line is at VIN and the
+others are low before its AC runs. All four corners met pm_channel1 and pm_channel2 in the CI run
+of commit 30fca4c.

@@ -3,7 +3,8 @@
 tallrange-ldo is a capless PMOS low-dropout regulator for SKY130. It makes 1.2 V for a 2.4 GHz
 VCO and divider from a 1.6 to 1.95 V input, at 0.1 to 10 mA into 20 to 100 pF, from -40 to 85 C.
 No external capacitor is needed. Its supply rejection at 100 kHz holds because a one-stage
-parallel amplifier sets the loop's crossover near 1.1 to 1.6 MHz at every load, while a two-stage
+parallel amplifier sets the loop's crossover at 1.14 to 1.56 MHz at every load (model bench,
+CI run of commit 30fca4c, core extracted), while a two-stage
 error amplifier adds gain below a few hundred kHz for accuracy and low-frequency rejection.
 
 A small test controller on the same supply selects one of four inner nodes onto the ATEST pin and
@@ -43,9 +44,10 @@ the slow path must absorb.
 ## Normal operation
 
 Pull EN high once VIN, the references and IBIAS are present. VOUT is within 3 % of its final value
-1.1 to 3.1 us after EN (startup bench, four corners). The loop has no soft start. At tt with
+1.03 to 1.63 us after EN (startup bench, CI run of commit 30fca4c, four corners, core
+extracted). The loop has no soft start. At tt with
 10 mA and 100 pF, VOUT overshoots to about 1.58 V for roughly half a microsecond before it settles,
-and to 1.42 V at ss_hot. A load that cannot take 1.6 V for that time needs EN raised before the
+and to 1.42 V at ss_hot (`make datasheet-plots` at commit 9986fd0, core extracted). A load that cannot take 1.6 V for that time needs EN raised before the
 load is connected.
 
 Keep TCLK and TDI low in normal use. The controller then stays out of test mode, and its reset is
@@ -150,7 +152,8 @@ follows at least eight zeros.
 With sink run set, the on-chip sink switches 5 mA on and off every 16 TCLK cycles (4 us at
 4 MHz), with an edge of about 1 us. A frame with a wrong key is dropped, and a frame cut short is
 completed by the idle zeros with test mode off. Selecting channel 1 or 2 leaves the loop's phase
-margin at 53 to 55 degrees at 0.1 mA and 100 pF (rows pm_channel1 and pm_channel2).
+margin at 52.3 to 55.1 degrees at 0.1 mA and 100 pF (rows pm_channel1 and pm_channel2, CI run
+of commit 30fca4c, core extracted).
 
 ## Production test
 
