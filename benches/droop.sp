@@ -19,7 +19,9 @@ cext vout 0 {cload-10p}
 .control
 set num_threads=1
 save v(vout)
-tran 5n 40u
+* 20 ns step ceiling: the default of 5 ns took four times the steps for the same figures
+* (at tt: 35.26 against 35.21 mV undershoot, 1.334 against 1.333 us settling)
+tran 5n 40u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vout)

@@ -10,6 +10,9 @@ ren en_src en 1k
 xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
 cext vout 0 10p
 
+* KLU, the sparse solver of the other whole-chip benches
+.options klu
+
 .control
 set num_threads=1
 save i(vin) v(ibias) v(vout)

@@ -12,6 +12,10 @@ xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
 iload vout 0 10m
 cext vout 0 10p
 
+* noopiter, as in the loop bench: the whole chip's operating point needs gmin stepping.
+* No KLU here: ngspice's noise analysis does not run with it.
+.options noopiter
+
 .control
 set num_threads=1
 op

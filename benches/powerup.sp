@@ -15,10 +15,15 @@ vload lset 0 1
 xload vout 0 lset follow_load
 cext vout 0 10p
 
+* KLU, the sparse solver of the other whole-chip benches
+.options klu
+
 .control
 set num_threads=1
 save v(vin) v(vout) v(xchip.rst_n) v(xchip.xtop.xpor.good) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)
-tran 10n 30u
+* 20 ns step ceiling: the default of 10 ns took twice the steps; at tt the release moved from
+* 5.249 to 5.260 us and the test outputs stayed cleared
+tran 10n 30u 0 20n
 let test_sum = v(xchip.sel0) + v(xchip.sel1) + v(xchip.sel2) + v(xchip.sel3) + v(xchip.sink_on) + v(xchip.sink_en)
 let good_up = v(xchip.xtop.xpor.good) - v(vin)/2
 let rst_up = v(xchip.rst_n) - v(vin)/2

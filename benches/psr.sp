@@ -12,6 +12,9 @@ xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
 iload vout 0 {iload}
 cext vout 0 {cload-10p}
 
+* KLU and noopiter, as in the loop bench: the whole chip's operating point needs gmin stepping
+.options klu noopiter
+
 .control
 set num_threads=1
 op

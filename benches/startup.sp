@@ -19,7 +19,9 @@ cext vout 0 {cload-10p}
 .control
 set num_threads=1
 save v(vout) v(en)
-tran 10n 40u
+* 50 ns step ceiling: the default of 10 ns took five times the steps for the same t_on
+* (at tt, within 2 ns); the step still follows VOUT where it moves
+tran 10n 40u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(en) v(vout)
