@@ -187,8 +187,15 @@ def test_frame_times_read_and_checked(tmp_path):
     path = tmp_path / "frames.sp"
     lines = [f"* frame {index + 1} {name} last bit at {1000 * (index + 1)}n" for index, name in
              enumerate(["wrongkey:0110:0:1:1", "cut:5", "good:0:1:1", "good:1:0:1", "good:2:0:1", "good:3:1:1", "exit"])]
+    clock = "VTCLK tclk_src 0 PULSE(0 {vdd} 1995n 10n 10n 52.5n 125n)"
+    path.write_text("\n".join(lines + [clock]) + "\n")
+    times, period = system.read_frame_times(str(path))
+    assert times == pytest.approx([1e-6 * (index + 1) for index in range(7)])
+    assert period == pytest.approx(125e-9)
+    path.write_text("\n".join(lines[:-1] + [clock]) + "\n")
+    with pytest.raises(WaveformError):
+        system.read_frame_times(str(path))
+    # without the TCLK source no window can be placed
     path.write_text("\n".join(lines) + "\n")
-    assert system.read_frame_times(str(path)) == pytest.approx([1e-6 * (index + 1) for index in range(7)])
-    path.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(WaveformError):
         system.read_frame_times(str(path))

@@ -7,8 +7,10 @@ follows VOUT within 10 mV; the sink steps give a droop between 1 and 80 mV on AT
 within 3 % while channels 1 and 2 are selected and at each change of channel; channel 3 reads a
 sink current within 25 % of 5 mA; and an exit frame leaves every test output low.
 
-Usage: system.py FRAMES_FILE [RUN_FOLDER]. Frame times come from the comments of FRAMES_FILE,
-the TCLK and TDI sources that scripts/frames.py wrote for the bench.
+Usage: system.py FRAMES_FILE [RUN_FOLDER]. Frame times and the TCLK period come from FRAMES_FILE,
+the TCLK and TDI sources that scripts/frames.py wrote for the bench. Windows that follow the
+controller are counted in TCLK periods: the SEL lines change at a frame's last edge, and the sink
+switches SINK_CYCLES periods after it. Windows that wait for analog settling are in seconds.
 """
 import os
 import re
@@ -23,6 +25,7 @@ DROOP_RANGE_V = (1e-3, 80e-3)
 SINK_NOMINAL_A = 5e-3
 SINK_BAND = 0.25
 SINK_RATIO = 500
+SINK_CYCLES = 16
 # replica resistor at its nominal sheet resistance; the production procedure calibrates it instead
 REPLICA_OHMS = 40.15e3
 
@@ -32,19 +35,25 @@ EXPECTED_FRAMES = ["wrongkey", "cut", "good:0:1:1", "good:1:0:1", "good:2:0:1", 
 
 
 def read_frame_times(path):
-    """Last-bit time of each frame, in seconds, from the comments of a frames.py file."""
+    """Last-bit time of each frame and the TCLK period, in seconds, from a frames.py file."""
     times = []
+    period = None
     with open(path) as handle:
         for line in handle:
             match = re.match(r"\* frame (\d+) (\S+) last bit at ([0-9.]+)n$", line.strip())
             if match:
                 times.append((match.group(2), float(match.group(3)) * 1e-9))
+            match = re.match(r"VTCLK \S+ \S+ PULSE\(.* ([0-9.]+)n\)$", line.strip())
+            if match:
+                period = float(match.group(1)) * 1e-9
+    if not period:
+        raise WaveformError(f"{path}: no TCLK period found")
     if len(times) != len(EXPECTED_FRAMES):
         raise WaveformError(f"{path}: {len(times)} frames, expected {len(EXPECTED_FRAMES)}")
     for (name, _), expected in zip(times, EXPECTED_FRAMES):
         if not name.startswith(expected):
             raise WaveformError(f"{path}: frame {name} where {expected} was expected")
-    return [time for _, time in times]
+    return [time for _, time in times], period
 
 
 def window(times, values, start, stop):
@@ -64,7 +73,7 @@ def edge_after(times, values, level, start, rising=True):
     raise WaveformError(f"no {'rising' if rising else 'falling'} edge through {level:g} after {start:g} s")
 
 
-def judge(wave, frames):
+def judge(wave, frames, period):
     t = wave["time"]
     vin = average(t, wave["v(vin)"], t[-1] - 1e-6, t[-1])
     high = 0.5 * vin
@@ -89,10 +98,14 @@ def judge(wave, frames):
     figures["idle_test_max_v"] = idle_high
     checks["bad_frames_ignored"] = idle_high < 0.1 * vin
 
-    # channel 0: ATEST follows VOUT, then the sink steps
-    sel0_mid = average(t, sel[0], good0 + 1e-6, good0 + 3e-6)
-    checks["channel0_selected"] = sel0_mid > high
-    follow = average(t, atest, good0 + 2e-6, good0 + 3.5e-6) - average(t, vout, good0 + 2e-6, good0 + 3.5e-6)
+    # SEL levels from 2 to 8 periods after a frame, well ahead of the next frame's last edge
+    def selected(line, frame):
+        return average(t, line, frame + 2 * period, frame + 8 * period) > high
+
+    # channel 0: ATEST follows VOUT from 0.5 us after the frame until just before the sink starts
+    checks["channel0_selected"] = selected(sel[0], good0)
+    follow_from, follow_to = good0 + 0.5e-6, good0 + SINK_CYCLES * period - 0.2e-6
+    follow = average(t, atest, follow_from, follow_to) - average(t, vout, follow_from, follow_to)
     figures["atest_follow_mv"] = 1e3 * follow
     checks["atest_follows_vout"] = abs(follow) <= ATEST_FOLLOW_V
     step_on = edge_after(t, sink_on, high, good0)
@@ -103,15 +116,15 @@ def judge(wave, frames):
     checks["droop_in_range"] = DROOP_RANGE_V[0] <= droop <= DROOP_RANGE_V[1]
 
     # channels 1 and 2, from the change away from channel 0 to the change to channel 3
-    checks["channel1_selected"] = average(t, sel[1], good1 + 1e-6, good1 + 3e-6) > high
-    checks["channel2_selected"] = average(t, sel[2], good2 + 1e-6, good2 + 3e-6) > high
+    checks["channel1_selected"] = selected(sel[1], good1)
+    checks["channel2_selected"] = selected(sel[2], good2)
     span = window(t, vout, good1 - 0.5e-6, good3 + 1e-6)
     figures["vout_test_min_v"] = min(span)
     figures["vout_test_max_v"] = max(span)
     checks["vout_held_on_channels_1_2"] = low_band <= min(span) and max(span) <= high_band
 
     # channel 3: the replica voltage step gives the sink current
-    checks["channel3_selected"] = average(t, sel[3], good3 + 1e-6, good3 + 3e-6) > high
+    checks["channel3_selected"] = selected(sel[3], good3)
     rep_on = edge_after(t, sink_on, high, good3)
     rep_off = edge_after(t, sink_on, high, rep_on, rising=False)
     read_off = average(t, atest, rep_on - 1e-6, rep_on)
@@ -135,9 +148,9 @@ def main(argv):
     if not folder:
         return 2
     try:
-        frames = read_frame_times(argv[1])
+        frames, period = read_frame_times(argv[1])
         wave = read_wrdata(os.path.join(folder, "wave.txt"), COLUMNS)
-        checks, figures = judge(wave, frames)
+        checks, figures = judge(wave, frames, period)
     except (OSError, WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
