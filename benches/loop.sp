@@ -16,8 +16,8 @@ cext vout 0 {cload-10p}
 vinj vfba vfbd dc 0 ac 0
 iinj 0 vfbd dc 0 ac 0
 
-* KLU and noopiter: at tt this run took 18 s against 137 s with the default solver and no
-* options, for the same margins. Each of its three operating points needs gmin stepping, which
+* KLU and noopiter: at tt this run took 18 s, against 74 s with KLU alone and 137 s with
+* neither, for the same margins. Each of its three operating points needs gmin stepping, which
 * noopiter starts at once instead of after a failed Newton run.
 .options klu noopiter
 

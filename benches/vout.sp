@@ -12,7 +12,7 @@ xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
 iload vout 0 {iload}
 cext vout 0 10p
 
-* KLU and noopiter: at ff_hot this operating point took 7 s against 20 s with the default
+* KLU and noopiter: at ff_hot this operating point took 7 to 8 s against 20 s with the default
 * solver and no options. Newton from the nodesets alone never converges on the whole chip, so
 * noopiter goes straight to gmin stepping instead of spending its iterations first.
 .options klu noopiter

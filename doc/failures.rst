@@ -182,3 +182,47 @@ Fix: no gmin or source stepping, and KLU, so that on ff_hot the transient operat
 the state and finishes in seconds. Each deck checks that the selected SEL line is at VIN and the
 others are low before its AC runs. All four corners met pm_channel1 and pm_channel2 in the CI run
 of commit 30fca4c.
+
+CI over its 30-minute aim (open)
+--------------------------------
+
+The CI run of commit 30fca4c took 66 minutes on 8 cores. signoff starts a bench's runs in the
+order of the rows that use it, so the system bench starts only after the vout, psr, loop, droop,
+noise, iq, sink and startup runs have been handed out, and its four corners then run for about
+25 minutes each. Its transient needs about 1200 steps per microsecond of running TCLK (the 1 ns
+ceiling, plus extra steps at each edge), over 41.5 us.
+
+What we changed:
+
+1. KLU and ``noopiter`` on the operating points of the vout, psr and loop benches (noopiter alone
+   in the noise bench, whose analysis does not run with KLU). Newton from the nodesets never
+   converges on the whole chip, so noopiter goes straight to gmin stepping. A loop run at tt took
+   18 s with both, where KLU alone took 74 s and neither 137 s (those two side by side), and a
+   vout run on ff_hot took 7 to 8 s against 20 s, with the same figures.
+2. Step ceilings that follow the analog waveforms in the droop (20 ns), startup (50 ns) and
+   powerup (20 ns) transients, in place of the print step. At tt the droop run took 2,033 steps
+   against 8,025 for 35.26 against 35.21 mV, start-up 835 against 4,020 for the same t_on within
+   2 ns, and power-up 1,539 against 3,037 with the release 5.260 against 5.249 us.
+
+What did not work for the clocked benches, each tried in an 18 us run of the system bench on
+ff_hot and compared register by register with the 1 ns run (21,460 steps, right logic):
+
+* A 2 ns ceiling (12,348 steps), ``newtrunc`` with a 20 ns ceiling, and ``chgtol=1e-15`` with a 5
+  or 10 ns ceiling, all with ``trtol=1``, missed the good frame for channel 0.
+* ``chgtol=1e-16`` with a 5 ns ceiling and ``chgtol=1e-17`` with 20 ns kept the logic right, but
+  took 22,244 and 28,634 steps, about 200 of them at every clock edge. With the default trtol,
+  ``chgtol=1e-16`` at 10 ns missed the frame.
+* A step pacer, a bench source on its own capacitor that forces steps near 1 ns for 30 or 40 ns
+  after each TCLK edge and lets them grow to 20 ns between edges, missed the frame. A debug run
+  showed the zero-run counter losing its count between edges, not at them. ``xmu=0.2`` (damped
+  trapezoidal steps) did not cure it, with or without the pacer.
+* TCLK at 8 MHz (the flow met it with 50.47 ns of setup slack) would halve the system bench. The
+  sink then stays on for only 2 us and has not settled: the sink bench read 4.08 mA against 4.66 mA
+  at 4 MHz on tt, and the system bench's channel 3 read gave 2.62 mA, so function_ok was 0. The
+  benches and the flow stay at 4 MHz.
+* ``bypass=1`` made an 8 us run at tt 12 % faster with the same waveforms within 1.5 mV. It is not
+  used, since it saves too little to matter.
+
+The system bench's length is set by the frames that its checks need and by the sink's 16 TCLK
+cycles. Shorter CI needs fewer steps per microsecond in the controller's transient, which none of
+the options above gave, or fewer devices in the controller.
