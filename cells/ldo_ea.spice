@@ -35,7 +35,9 @@ XM2B VE VFB tail VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=20.58
 XMN1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=16.58 ps=16.58
 XMN2 VE d1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=16.58 ps=16.58
 
-* slow-path pole
+* slow-path pole, 9 units (about 16 pF)
+* CE sets the slow path's gain at 100 kHz, so it is sized for PSR there on ss_hot
+* a smaller CE costs phase margin at 0.1 mA and 100 pF
 XCE1 VE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCE2 VE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCE3 VE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -45,11 +47,9 @@ XCE6 VE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCE7 VE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCE8 VE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCE9 VE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCE10 VE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCE11 VE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * common-source stage, half a mirror unit for 2.5 uA at balance
-* its low gm sets the slow path's strength, so CE stays near 20 pF for a 150 kHz path crossover
+* its low gm sets the slow path's strength together with CE
 XMCS VP VE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=8.58 ps=8.58
 
 * VP pull-up, 2.5 uA to match the CS stage

@@ -31,7 +31,7 @@ gain, which carries PSR at 1 kHz and the DC accuracy.
 
 | Cell | File | Contents |
 |---|---|---|
-| `ldo_ea` | `cells/ldo_ea.spice` | Bias diode and PMOS bias line, lvt input pair on a long NMOS mirror with CE (11 MIM units of 30 by 30 um), common-source stage into VP, Cc from VOUT to VP (2 units), enable switches and the sink's own bias copy NS. Drawn |
+| `ldo_ea` | `cells/ldo_ea.spice` | Bias diode and PMOS bias line, lvt input pair on a long NMOS mirror with CE (9 MIM units of 30 by 30 um), common-source stage into VP, Cc from VOUT to VP (2 units), enable switches and the sink's own bias copy NS. Drawn |
 | `ldo_pa` | `cells/ldo_pa.spice` | One pfet_01v8_lvt pair, each side split in halves, whose two sides are mirrored into VP (NMOS sink, NMOS and PMOS source). Drawn |
 | `ldo_buf` | `cells/ldo_buf.spice` | nfet_03v3_nvt follower from VP to VG with a 40 uA sink, and the VG pull-up while disabled. Drawn |
 | `ldo_pass` | `cells/ldo_pass.spice` | pfet_01v8 pass device 800/0.15, res_high_po divider of 12 x 1 kOhm, 10 pF cap_mim_m3_1 load |
