@@ -574,7 +574,7 @@ foreach {cell w} {mim30 30 mim22 22.5} {
 set cx0 154.0
 set cy0 -10.0
 set units {}
-for {set i 0} {$i < 11} {incr i} {
+for {set i 0} {$i < 9} {incr i} {
     set cx [expr {$cx0 + ($i % 4) * 34.0}]
     set cy [expr {$cy0 + ($i / 4) * 32.0}]
     box values [f $cx]um [f $cy]um [f $cx]um [f $cy]um
@@ -585,7 +585,7 @@ set ytop [expr {$cy0 + 2 * 32.0 + 17.0}]
 set ybot [expr {$cy0 - 17.5}]
 for {set c 0} {$c < 4} {incr c} {
     set cx [expr {$cx0 + $c * 34.0}]
-    set rows [expr {$c < 3 ? 3 : 2}]
+    set rows [expr {$c < 1 ? 3 : 2}]
     set yhi [expr {$cy0 + ($rows - 1) * 32.0}]
     rect m4 [- $cx 1.73] $cy0 [+ $cx 0.27] $ytop
     rect m4 [+ $cx 15.43] $ybot [+ $cx 15.91] $yhi
