@@ -48,11 +48,15 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - PSR at 100 kHz on ss_hot needed more loop gain than the margin allowed.
      - Blocks psr_100k
      - The slow path crosses the fast path near 150 to 200 kHz, set by CE and the CS stage's
-       low gm.
-     - Row psr_100k at 20 and 100 pF on every corner. The model fitted on the extracted core
-       puts the crossing of the two paths near 290 kHz at tt (``make model``), above the planned
-       200 kHz, and its PSR at 100 kHz agrees with the chip's within 0.7 to 1.2 dB at the four
-       corners (model bench, ``signoff sim``).
+       low gm. CE later went from 11 to 9 MIM units (about 20 to 16 pF), so that the slow path
+       carries more of the gate's swing at 100 kHz.
+     - Row psr_100k at 20 and 100 pF on every corner. With 11 units the model fitted on the
+       extracted core put the crossing of the two paths near 290 kHz at tt (``make model``),
+       above the planned 200 kHz, and its PSR at 100 kHz agreed with the chip's within 0.7 to
+       1.2 dB at the four corners (model bench, CI run of commit 30fca4c). With 9 units the
+       extracted core gave 30.53 dB at 100 kHz on ss_hot, where it gave 28.97 dB, and the worst
+       phase margin went from 52.36 to 49.41 deg on ff_hot (``signoff sim`` of psr on ss_hot and
+       loop on ff_hot and ss_hot).
    * - DR5
      - Selecting VFB or VG on the mux loads the loop with ATEST's 10 pF.
      - Two test channels unusable
