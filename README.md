@@ -112,7 +112,7 @@ parameters and writes the PSR and noise curves to `build/model/`.
 `make tester` runs the production procedure at each corner through the pins alone, with the
 replica resistor calibrated by two forced voltages on ATEST. It prints the droop and the sink
 current as read beside the sink current from the transistors, and a read more than 10 % off as
-a miss. Each corner takes about 25 minutes (`make -j2 tester` runs two at once). CI does not run
+a miss. Each corner takes 16 to 17 minutes (`make -j4 tester` runs all four at once). CI does not run
 it. The procedure and its last figures are in the datasheet.
 
 ## Crossings

@@ -103,6 +103,9 @@ are printed and gate nothing.
 
 ## Curves
 
+The curves below were made on commit 226fe14, with the core extracted, by the command named
+under each.
+
 PSR against frequency at 10 mA on ss_hot, the worst corner for PSR, from the whole chip's AC run
 that the model bench makes, with the model's prediction beside it (`make model-plots`):
 
@@ -172,9 +175,10 @@ tester's own 10 MOhm and 10 pF, and the droop is read on channel 0.
 | ss_hot | 23.1 | 4.460 | 4.516 | -1.2 % |
 | ff_hot | 38.8 | 4.828 | 4.713 | +2.4 % |
 
-These figures come from `make -j2 tester` on commit a9b4c95 (`signoff sim` of the tester bench,
-core extracted), before the change to the controller netlist described under Known limitations.
-Each corner takes about 25 minutes, and CI does not run the procedure.
+These figures come from `make -j4 tester` on commit 334e972 (`signoff sim` of the tester bench,
+core extracted), with the controller netlist of the CI run and CE still at 11 units. They match
+the earlier run on commit a9b4c95 to the last digit shown. Each corner took 16 to 17 minutes with
+four corners side by side, and CI does not run the procedure.
 
 ## Model
 
@@ -193,11 +197,10 @@ at 100 kHz is compared with the chip's own AC run (row model_psr).
 - The power-on reset misses VIN dips of 3 us or less. Dips of 10 us or more to 0.3 to 1.2 V are
   caught. In the design review's runs a flip-flop of the controller kept its state through 10 us
   at 0 V, so a missed dip should leave test mode off in normal use.
-- The stretch rows are not met at ss_hot: undershoot is about 48 mV against 40 mV, and PSR at
-  100 kHz is 29.0 dB against 30 dB.
+- The undershoot stretch row is not met at ss_hot: about 48 mV against 40 mV.
 - The controller's gates are simulated with estimated wire and junction loads, not an
   extraction. The benches that clock them need a 1 ns step ceiling and a tight truncation
   tolerance, which makes the whole-circuit run the longest in CI.
-- The production figures above were taken before the controller's netlist lost its hold buffers
-  and before the reset's pull-up became a resistor. The whole-circuit bench, which reads the same
-  sink through ATEST, runs on the present netlist in CI.
+- The production figures above were taken with CE at 11 units, one change of the error amplifier
+  behind the rest of this sheet. CE sets the loop's slow path, so the droop read may move a
+  little, while the sink and the replica do not depend on it.
