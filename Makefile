@@ -6,7 +6,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SYSTEM_FRAMES := idle:12 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:24 good:1:0:1 idle:8 good:2:0:1 idle:8 good:3:1:1 idle:24 exit idle:8
+# Only the zeros that the checks need: eight ahead of each frame, sixteen after the frame for channel 0
+# (the sink's first step, ended by the next frame), twenty-four after channel 3 (a whole sink step
+# for the replica read) and six after the exit frame.
+SYSTEM_FRAMES := idle:8 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:16 good:1:0:1 idle:8 good:2:0:1 idle:8 good:3:1:1 idle:24 exit idle:6
 FRAMES := build/frames/sink.sp build/frames/system.sp
 TT_BENCHES := vout psr loop droop
 
@@ -42,7 +45,7 @@ build/frames/sink.sp: scripts/frames.py Makefile
 
 build/frames/system.sp: scripts/frames.py Makefile
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' $(SYSTEM_FRAMES) -o $@
+	$(PYTHON) scripts/frames.py --start 1u --high '{vdd}' $(SYSTEM_FRAMES) -o $@
 
 # the whole regulator at typical: VOUT, PSR, phase margin and droop
 ldo-tt: tools kit all

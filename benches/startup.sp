@@ -19,9 +19,10 @@ cext vout 0 {cload-10p}
 .control
 set num_threads=1
 save v(vout) v(en)
-* 50 ns step ceiling: the default of 10 ns took five times the steps for the same t_on
-* (at tt, within 2 ns); the step still follows VOUT where it moves
-tran 10n 40u 0 50n
+* 200 ns step ceiling: the default of 10 ns took sixteen times the steps. The step still follows
+* VOUT where it moves, and t_on on ss_hot came within 30 ns of a run with a 50 ns ceiling
+* (1.309 against 1.282 us).
+tran 10n 40u 0 200n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(en) v(vout)

@@ -18,14 +18,15 @@ cext vout 0 40p
 * trtol=1 makes the step follow each clock edge through the flip-flops: with the default, at ff
 * a whole edge and the flip-flops' outputs fell into one 1 ns step, and a counter took a wrong value
 .options trtol=1
-* KLU: half again as fast on the whole chip's transient
-.options klu
+* KLU: half again as fast on the whole chip's transient. bypass skips the evaluation of devices
+* whose terminals have not moved, which are most of the controller's between edges.
+.options klu bypass=1
 
 .control
 set num_threads=1
 save v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)
 * 1 ns step ceiling: with 2.5 ns or more the controller's latches lose state at clock edges
-tran 10n 41.5u 0 1n
+tran 10n 37u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)

@@ -199,10 +199,12 @@ What we changed:
    converges on the whole chip, so noopiter goes straight to gmin stepping. A loop run at tt took
    18 s with both, where KLU alone took 74 s and neither 137 s (those two side by side), and a
    vout run on ff_hot took 7 to 8 s against 20 s, with the same figures.
-2. Step ceilings that follow the analog waveforms in the droop (20 ns), startup (50 ns) and
+2. Step ceilings that follow the analog waveforms in the droop (20 ns), startup (200 ns) and
    powerup (20 ns) transients, in place of the print step. At tt the droop run took 2,033 steps
-   against 8,025 for 35.26 against 35.21 mV, start-up 835 against 4,020 for the same t_on within
-   2 ns, and power-up 1,539 against 3,037 with the release 5.260 against 5.249 us.
+   against 8,025 for 35.26 against 35.21 mV, and power-up 1,539 against 3,037 with the release
+   5.260 against 5.249 us. Start-up took 835 steps against 4,020 with a 50 ns ceiling (the same
+   t_on within 2 ns at tt) and about 250 with 200 ns (t_on within 30 ns of the 50 ns run on
+   ss_hot).
 
 What did not work for the clocked benches, each tried in an 18 us run of the system bench on
 ff_hot and compared register by register with the 1 ns run (21,460 steps, right logic):
