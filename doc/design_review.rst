@@ -66,7 +66,8 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
        loop_channel1 and loop_channel2 benches start the controller in test mode on that channel
        from generated nodesets. Rows pm_channel1 and pm_channel2 at 0.1 mA and 100 pF gave 53.5
        and 53.6 degrees at tt, 55.0 and 55.2 at ss_cold and 53.1 and 53.1 at ss_hot
-       (``signoff sim``, extracted core).
+       (``signoff sim``, extracted core, CE at 11 units). With CE at 9 units they gave 49.4 to
+       52.2 degrees over the four corners (CI run of commit c8d6e29).
    * - DR6
      - The sink's gate charge came from the core's bias line.
      - Function, and the production droop reading
@@ -92,9 +93,12 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - Misses the 30-minute aim
      - The vout bench is an operating point with the controller's reset nodesets, TCLK is 4 MHz,
        and faults aim at short rows or LVS.
-     - Not met. The CI run of commit 30fca4c took 66 minutes on 8 cores, with the system bench
-       (about 25 minutes a corner with the tolerance it needs) started last. The README records
-       each configuration's time.
+     - Not met. The CI run of commit 30fca4c took 66 minutes on 8 cores, and that of commit
+       c8d6e29 took 36 minutes (2161 s), after KLU and noopiter on the operating points, step
+       ceilings that follow the analog transients, and a system bench trimmed to 37 us. signoff
+       still starts the system bench about 9 minutes in, and its corners take 21 to 23 minutes.
+       The attempts on the clocked benches' step control are in the design failure notes. The
+       README records each configuration's time.
    * - R10
      - The AC and noise benches start from an operating point in which nothing has reset the
        controller, so the sink could be on and move the pass pole.
@@ -139,8 +143,9 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
        so the pass pole sits 3.4 times crossover at 100 pF, not the plan's three.
      - Phase margin after extraction
      - The sizing comments give the measured figures. No change to the divider yet.
-     - Loop bench at 0.1 mA and 100 pF on the extracted core, CI run of commit 30fca4c: 53.1
-       degrees on ss_hot, and 52.4 to 55.0 degrees over the four corners.
+     - Loop bench at 0.1 mA and 100 pF on the extracted core, CI run of commit c8d6e29: 50.3
+       degrees on ss_hot, and 49.4 to 52.1 degrees over the four corners (53.1 and 52.4 to 55.0
+       with CE at 11 units, CI run of commit 30fca4c).
    * - DR13
      - The pass device is near triode at ff, 1.6 V, 85 C, 10 mA (VSD less VDSAT 100 mV, gm/gds
        4.7).

@@ -222,8 +222,15 @@ ff_hot and compared register by register with the 1 ns run (21,460 steps, right 
   sink then stays on for only 2 us and has not settled: the sink bench read 4.08 mA against 4.66 mA
   at 4 MHz on tt, and the system bench's channel 3 read gave 2.62 mA, so function_ok was 0. The
   benches and the flow stay at 4 MHz.
-* ``bypass=1`` made an 8 us run at tt 12 % faster with the same waveforms within 1.5 mV. It is not
-  used, since it saves too little to matter.
+
+What helped the system bench a little: ``bypass=1`` made an 8 us run at tt 12 % faster with the
+same waveforms within 1.5 mV, and the frames now carry only the zeros that the checks need (37 us
+in place of 41.5 us, with the clock from 1 us). With both, ``signoff sim`` of the system bench gave
+function_ok of 1 at all four corners in 1,072 to 1,214 s a corner, four side by side.
+
+With changes 1 and 2, the CI run of commit 5e79328 took 41 minutes. With the trimmed system bench
+as well, that of commit c8d6e29 took 36 minutes (2161 s), against 66 minutes before. In the latter signoff started the system bench 9 minutes in,
+and its corners took 1,240 to 1,390 s.
 
 The system bench's length is set by the frames that its checks need and by the sink's 16 TCLK
 cycles. Shorter CI needs fewer steps per microsecond in the controller's transient, which none of
