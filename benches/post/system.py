@@ -13,10 +13,9 @@ controller are counted in TCLK periods: the SEL lines change at a frame's last e
 switches SINK_CYCLES periods after it. Windows that wait for analog settling are in seconds.
 """
 import os
-import re
 import sys
 
-from waveform import WaveformError, average, read_wrdata, run_folder
+from waveform import WaveformError, average, read_frames, read_wrdata, run_folder
 
 VOUT_NOMINAL = 1.2
 VOUT_BAND = 0.03
@@ -36,18 +35,7 @@ EXPECTED_FRAMES = ["wrongkey", "cut", "good:0:1:1", "good:1:0:1", "good:2:0:1", 
 
 def read_frame_times(path):
     """Last-bit time of each frame and the TCLK period, in seconds, from a frames.py file."""
-    times = []
-    period = None
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"\* frame (\d+) (\S+) last bit at ([0-9.]+)n$", line.strip())
-            if match:
-                times.append((match.group(2), float(match.group(3)) * 1e-9))
-            match = re.match(r"VTCLK \S+ \S+ PULSE\(.* ([0-9.]+)n\)$", line.strip())
-            if match:
-                period = float(match.group(1)) * 1e-9
-    if not period:
-        raise WaveformError(f"{path}: no TCLK period found")
+    times, period = read_frames(path)
     if len(times) != len(EXPECTED_FRAMES):
         raise WaveformError(f"{path}: {len(times)} frames, expected {len(EXPECTED_FRAMES)}")
     for (name, _), expected in zip(times, EXPECTED_FRAMES):

@@ -4,9 +4,9 @@
 Usage: tester.py FRAMES_FILE [RUN_FOLDER]
 """
 import os
-import re
 import sys
 
+import waveform
 from waveform import WaveformError, average, read_wrdata, run_folder
 
 SINK_RATIO = 500
@@ -25,21 +25,9 @@ EXPECTED_FRAMES = ["good:3:0:1", "good:3:1:1", "good:0:1:1"]
 
 def read_frames(path):
     """Last-bit times of the three frames and the TCLK period, from a frames.py file."""
-    times = []
-    period = None
-    with open(path) as handle:
-        for line in handle:
-            line = line.strip()
-            match = re.match(r"\* frame (\d+) (\S+) last bit at ([0-9.]+)n$", line)
-            if match:
-                times.append((match.group(2), float(match.group(3)) * 1e-9))
-            match = re.match(r"VTCLK \S+ \S+ PULSE\(.* ([0-9.]+)n\)$", line)
-            if match:
-                period = float(match.group(1)) * 1e-9
+    times, period = waveform.read_frames(path)
     if [name for name, _ in times] != EXPECTED_FRAMES:
         raise WaveformError(f"{path}: frames {[name for name, _ in times]}, expected {EXPECTED_FRAMES}")
-    if not period:
-        raise WaveformError(f"{path}: no TCLK source")
     return [time for _, time in times], period
 
 

@@ -1,7 +1,8 @@
-"""Reading ngspice wrdata files and timing transients, for the bench post scripts."""
+"""Reading ngspice wrdata files and frame sources, and timing transients, for the bench post scripts."""
 
 
 import os
+import re
 import sys
 
 
@@ -15,6 +16,24 @@ def run_folder(argv, position):
     if not folder:
         print("error: no run folder (give it or set SIGNOFF_DIR)", file=sys.stderr)
     return folder
+
+
+def read_frames(path):
+    """Each frame's item and last-bit time, and the TCLK period, in seconds, from a frames.py file."""
+    frames = []
+    period = None
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            match = re.match(r"\* frame (\d+) (\S+) last bit at ([0-9.]+)n$", line)
+            if match:
+                frames.append((match.group(2), float(match.group(3)) * 1e-9))
+            match = re.match(r"VTCLK \S+ \S+ PULSE\(.* ([0-9.]+)n\)$", line)
+            if match:
+                period = float(match.group(1)) * 1e-9
+    if not period:
+        raise WaveformError(f"{path}: no TCLK source")
+    return frames, period
 
 
 def read_wrdata(path, names):
