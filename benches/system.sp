@@ -26,7 +26,7 @@ cext vout 0 40p
 set num_threads=1
 save v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)
 * 1 ns step ceiling: with 2.5 ns or more the controller's latches lose state at clock edges
-tran 10n 37u 0 1n
+tran 10n 38u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)

@@ -56,7 +56,8 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
        1.2 dB at the four corners (model bench, CI run of commit 30fca4c). With 9 units the
        extracted core gave 30.53 dB at 100 kHz on ss_hot, where it gave 28.97 dB, and the worst
        phase margin went from 52.36 to 49.41 deg on ff_hot (``signoff sim`` of psr on ss_hot and
-       loop on ff_hot and ss_hot).
+       loop on ff_hot and ss_hot on the tree of commit acec1a7; the CI run of commit c8d6e29 gave
+       the same figures).
    * - DR5
      - Selecting VFB or VG on the mux loads the loop with ATEST's 10 pF.
      - Two test channels unusable

@@ -196,18 +196,21 @@ What we changed:
 
 1. KLU and ``noopiter`` on the operating points of the vout, psr and loop benches (noopiter alone
    in the noise bench, whose analysis does not run with KLU). Newton from the nodesets never
-   converges on the whole chip, so noopiter goes straight to gmin stepping. A loop run at tt took
-   18 s with both, where KLU alone took 74 s and neither 137 s (those two side by side), and a
-   vout run on ff_hot took 7 to 8 s against 20 s, with the same figures.
+   converges on the whole chip, so noopiter goes straight to gmin stepping. In ngspice reruns of
+   decks that the CI run of commit 30fca4c left (core extracted), a loop run at tt took 18 s with
+   both, where KLU alone took 74 s and neither 137 s (those two side by side), and a vout sample
+   on ff_hot took 7 to 8 s against 20 s, with the same figures.
 2. Step ceilings that follow the analog waveforms in the droop (20 ns), startup (200 ns) and
-   powerup (20 ns) transients, in place of the print step. At tt the droop run took 2,033 steps
+   powerup (20 ns) transients, in place of the print step. In ``signoff sim`` on the tree of
+   commit db303fb (core extracted), at tt the droop run took 2,033 steps
    against 8,025 for 35.26 against 35.21 mV, and power-up 1,539 against 3,037 with the release
    5.260 against 5.249 us. Start-up took 835 steps against 4,020 with a 50 ns ceiling (the same
-   t_on within 2 ns at tt) and about 250 with 200 ns (t_on within 30 ns of the 50 ns run on
-   ss_hot).
+   t_on within 2 ns at tt) and about 250 with 200 ns on the tree of commit c8d6e29 (t_on within
+   30 ns of the CI run of commit 5e79328 on ss_hot).
 
-What did not work for the clocked benches, each tried in an 18 us run of the system bench on
-ff_hot and compared register by register with the 1 ns run (21,460 steps, right logic):
+What did not work for the clocked benches, each tried in an 18 us ngspice run of the system
+bench's ff_hot deck from the CI run of commit 30fca4c (core extracted), edited for each option,
+and compared with the 1 ns run (21,460 steps, right logic):
 
 * A 2 ns ceiling (12,348 steps), ``newtrunc`` with a 20 ns ceiling, and ``chgtol=1e-15`` with a 5
   or 10 ns ceiling, all with ``trtol=1``, missed the good frame for channel 0.
@@ -216,21 +219,30 @@ ff_hot and compared register by register with the 1 ns run (21,460 steps, right 
   ``chgtol=1e-16`` at 10 ns missed the frame.
 * A step pacer, a bench source on its own capacitor that forces steps near 1 ns for 30 or 40 ns
   after each TCLK edge and lets them grow to 20 ns between edges, missed the frame. A debug run
-  showed the zero-run counter losing its count between edges, not at them. ``xmu=0.2`` (damped
+  that read every register 100 ns after each rising edge showed the zero-run counter wrong from
+  the second edge on, where the 1 ns run counted up. ``xmu=0.2`` (damped
   trapezoidal steps) did not cure it, with or without the pacer.
 * TCLK at 8 MHz (the flow met it with 50.47 ns of setup slack) would halve the system bench. The
-  sink then stays on for only 2 us and has not settled: the sink bench read 4.08 mA against 4.66 mA
-  at 4 MHz on tt, and the system bench's channel 3 read gave 2.62 mA, so function_ok was 0. The
-  benches and the flow stay at 4 MHz.
+  sink then stays on for only 2 us and has not settled. In ``signoff sim`` at tt on the tree of
+  commit db303fb with the clock change (core extracted) the sink bench read 4.08 mA against
+  4.66 mA at 4 MHz, and the system bench's channel 3 read gave 2.62 mA, so function_ok was 0.
+  The benches and the flow stay at 4 MHz.
 
-What helped the system bench a little: ``bypass=1`` made an 8 us run at tt 12 % faster with the
-same waveforms within 1.5 mV, and the frames now carry only the zeros that the checks need (37 us
-in place of 41.5 us, with the clock from 1 us). With both, ``signoff sim`` of the system bench gave
+What helped the system bench a little: ``bypass=1`` made an 8 us run of the tt deck of the same
+CI run 12 % faster with the same waveforms within 1.5 mV, and the frames now carry only the zeros
+that the checks need (37 us in place of 41.5 us, with the clock from 1 us). With both,
+``signoff sim`` of the system bench on the tree of commit c8d6e29 (core extracted) gave
 function_ok of 1 at all four corners in 1,072 to 1,214 s a corner, four side by side.
 
+That first trim read VOUT at 2.5 to 3.0 us, still in the start-up tail on ss_cold (1.1965 V
+against 1.1997 V before, with 1.1635 V, just below the band, at 2.0 us, in the system bench of the
+CI run of commit c8d6e29). It passed, but only because the tail had nearly settled. The first
+frame now follows twelve zeros, so the window sits at 3.5 to 4.0 us, where that run's VOUT was
+1.1993 to 1.1997 V, and the bench runs 38 us.
+
 With changes 1 and 2, the CI run of commit 5e79328 took 41 minutes. With the trimmed system bench
-as well, that of commit c8d6e29 took 36 minutes (2161 s), against 66 minutes before. In the latter signoff started the system bench 9 minutes in,
-and its corners took 1,240 to 1,390 s.
+as well, that of commit c8d6e29 took 36 minutes (2161 s), against 66 minutes before. In the
+latter signoff started the system bench 9 minutes in, and its corners took 1,240 to 1,390 s.
 
 The system bench's length is set by the frames that its checks need and by the sink's 16 TCLK
 cycles. Shorter CI needs fewer steps per microsecond in the controller's transient, which none of
