@@ -43,7 +43,7 @@ frames: $(FRAMES)
 
 build/frames/sink.sp: scripts/frames.py Makefile
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' idle:12 good:3:1:1 idle:8 -o $@
+	$(PYTHON) scripts/frames.py --start 1u --high '{vdd}' idle:12 good:3:1:1 idle:8 -o $@
 
 build/frames/system.sp: scripts/frames.py Makefile
 	@mkdir -p $(@D)

@@ -18,14 +18,16 @@ cext vout 0 10p
 * trtol=1 makes the step follow each clock edge through the flip-flops: with the default, at ff
 * a whole edge and the flip-flops' outputs fell into one 1 ns step, and a counter took a wrong value
 .options trtol=1
-* KLU: half again as fast on the whole chip's transient
-.options klu
+* KLU: half again as fast on the whole chip's transient. bypass skips the evaluation of devices
+* whose terminals have not moved (11 % faster here, the current within 0.2 %)
+.options klu bypass=1
 
 .control
 set num_threads=1
 save i(vin) v(xchip.sink_on) v(xchip.sink_en) v(xchip.xtop.nb) v(xchip.xtop.vrep) v(vout)
-* 1 ns step ceiling: with 2.5 ns or more the controller's latches lose state at clock edges
-tran 10n 15.6u 0 1n
+* 1 ns step ceiling: with 1.25 ns, or 2 ns under gear, a flip-flop took a wrong value in runs of
+* this deck at ff_hot (design failure note on CI time)
+tran 10n 14.2u 0 1n
 let isup = -i(vin)
 meas tran t_rise when v(xchip.sink_on)=0.9 rise=1
 meas tran t_fall when v(xchip.sink_on)=0.9 fall=1
