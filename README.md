@@ -47,11 +47,16 @@ instantiates `ldo_chip`.
 The kit's cell netlists carry no junction areas, so `scripts/ctrl_netlist.py` writes its own copy
 of each cell that the controller uses, with as, ad, ps and pd on every device from its width, an
 estimated wire load on every net of the gate netlist (1 fF and 0.5 fF a pin) and 1 fF on every
-inner net of a cell. These loads are estimates, not an extraction. The benches that clock the
-controller (system, sink and the production test) run with a 1 ns step ceiling and
-`.options trtol=1`. With ngspice's default truncation tolerance a whole clock edge and the
-flip-flops' new outputs could fall into one time step, which acts as a hold violation that the
-circuit does not have (see the design failure notes).
+inner net of a cell. These loads are estimates, not an extraction. `make kit-cell-caps` prints the
+wiring capacitance that Magic extracts from the kit's own flip-flop layout: 1.2 to 3.1 fF on its
+latch and clock nodes and under 0.4 fF on the nodes inside its transistor stacks. The benches that
+clock the controller run with `.options trtol=1`, so that the step follows each clock edge through
+the flip-flops. The system and sink benches also carry `.options cshunt=6e-15`, 6 fF from every
+node to ground. The shunt is an estimate beyond the wire loads and is named here as one: with it a
+3 ns step ceiling gives the controller the logic of a 1 ns run, and without it a ceiling of
+1.25 ns or more let a latch settle in its other state with no clock edge to move it (design
+failure note on CI time). The production-test bench (`make tester`) keeps the 1 ns ceiling and no shunt, as in its
+recorded run.
 
 The [datasheet](doc/datasheet.md) describes the IP for an integrator.
 
@@ -195,6 +200,7 @@ python3 -m pip install pytest matplotlib
 | `make tester` | Runs the production procedure at the four corners |
 | `make crossings` | Runs every bench at the crossings outside CI |
 | `make ctrl-smoke` | Runs the controller alone on transistors at tt |
+| `make kit-cell-caps` | Prints the wiring capacitance of the kit's flip-flop, extracted by Magic from its layout |
 | `make test` | What CI runs: the Python tests, the controller bench in Icarus, then `signoff run` on every configuration in `signoff/` |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`.
