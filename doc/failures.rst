@@ -183,8 +183,8 @@ the state and finishes in seconds. Each deck checks that the selected SEL line i
 others are low before its AC runs. All four corners met pm_channel1 and pm_channel2 in the CI run
 of commit 30fca4c.
 
-CI over its 30-minute aim (open)
---------------------------------
+CI over its 30-minute aim (fixed)
+---------------------------------
 
 The CI run of commit 30fca4c took 66 minutes on 8 cores. signoff starts a bench's runs in the
 order of the rows that use it, so the system bench starts only after the vout, psr, loop, droop,
@@ -240,10 +240,55 @@ CI run of commit c8d6e29). It passed, but only because the tail had nearly settl
 frame now follows twelve zeros, so the window sits at 3.5 to 4.0 us, where that run's VOUT was
 1.1993 to 1.1997 V, and the bench runs 38 us.
 
+Step control, second round. Each of these runs changed one setting in the sink bench's ff_hot
+deck (15.6 us, core extracted, tree of commit edf7731), against 225 s, 18,418 steps and 4.7166 mA
+with bypass at the 1 ns ceiling, up to eight ngspice runs side by side:
+
+* Gear integration at 2 and 5 ns, a 1.25 ns ceiling, and ``reltol=2e-3``: the sink never
+  switched on.
+* ``chgtol=1e-17`` with the default trtol at 5 ns: SINK_ON rose at 2.75 us with no frame sent
+  (a read of 0.004 mA); ``chgtol=1e-18`` at 10 ns: the sink never switched on.
+* ``chgtol=1e-16`` with trtol 3 at 3 ns, trtol 2 at 4 ns and trtol 1 at 5 ns, and ``chgtol=1e-17``
+  with trtol 2 at 5 ns: the right current, but 228, 272, 336 and 365 s, with up to four Newton
+  iterations a step.
+* ``abstol=1e-10 vntol=1e-5``: the right logic in 210 s, with the current 0.3 % off. Not taken for
+  7 %.
+* Device evaluation took 176 of the 252 s of the run without bypass, and the controller holds
+  1236 of the chip's 1439 devices. Holding TCLK low made the steps no cheaper.
+
+A debug run at 2 ns saved the nodes of one flip-flop (zero_run[0]). In a single 0.4 ns step, 2 ns
+before the clock reached it, its master and slave latches both settled in their other state, while
+a node inside its pull-up stack stood 0.2 V above VIN. A flip with no clock edge is numerical: the
+charge on these nodes is below ngspice's charge tolerance, so the truncation check does not see
+it. ``make kit-cell-caps`` extracts the kit's flip-flop with Magic from its layout: 1.2 to 3.1 fF
+of wiring on its latch and clock nodes and under 0.4 fF inside its stacks, close to the 1 fF
+estimate. The extracted cell in place of the estimated one still failed at 2 ns. More capacitance
+on every node did cure it. With the 1 fF inner-net estimate and a shunt of 2 fF on every node, the
+sink bench at 2 ns on ff_hot still miscounted (SINK_ON three cycles early). With 4 or 6 fF the
+logic matched the 1 ns run at 2, 2.5 and 3 ns on ff_hot, and 6 fF at 3 ns took 150 s against 168 s
+for 4 fF at 2.5 ns in the same batch.
+
+What we changed, second round:
+
+3. ``.options cshunt=6e-15`` and a 3 ns step ceiling in the system and sink benches. The shunt is
+   an estimate beyond the wire loads, named as one in the README. With it, ``signoff sim`` on the
+   tree of commit 97c29dc with this change (core extracted) gave function_ok of 1 at all four
+   corners in 436 to 526 s a corner, with seven runs side by side, and the sink bench 4.46, 4.50
+   and 4.64 mA at ss_cold, ss_hot and tt (4.45 mA at ss_cold at 1 ns without the shunt).
+4. The sink bench sends its frame 1 us earlier, as the system bench does, and runs 14.2 us, with
+   bypass. The droop step comes at 10 us in place of 30 us: VOUT is flat from 4 us at ss_cold, and
+   the undershoot at ss_hot stayed 48.18 mV (``signoff sim`` on the tree of commit 97c29dc).
+
 With changes 1 and 2, the CI run of commit 5e79328 took 41 minutes. With the trimmed system bench
 as well, that of commit c8d6e29 took 36 minutes (2161 s), against 66 minutes before. In the
 latter signoff started the system bench 9 minutes in, and its corners took 1,240 to 1,390 s.
 
-The system bench's length is set by the frames that its checks need and by the sink's 16 TCLK
-cycles. Shorter CI needs fewer steps per microsecond in the controller's transient, which none of
-the options above gave, or fewer devices in the controller.
+With changes 3 and 4, the CI run of commit ad5ab2c took 17 minutes (1004 s). signoff started the
+system bench 4 minutes in, its corners took 588 to 640 s, and function_ok was 1 at all four. The
+sink row read 4.46 to 4.71 mA against 4.48 to 4.72 mA in the run of commit c8d6e29, and every other
+row gave the figures of that run.
+
+Cause: the 1 fF estimates leave charges on the flip-flops' nodes below the
+simulator's charge tolerance, so its step control cannot see a latch settle in its other state,
+and only a 1 ns ceiling or more capacitance kept the logic right. The shunt is the cheaper of the
+two, and it is named as an estimate.
