@@ -2,7 +2,8 @@
 .subckt ldo_por VIN VSS EN RST_N
 
 * RST_N stays low until VIN has passed 1.24 to 1.48 V and a further 4.6 to 20 us, so the
-* controller never powers up in test mode with EN tied to VIN.
+* controller never powers up in test mode with EN tied to VIN. A fast VIN dip of more than a
+* threshold asserts it too, through the brownout path at the end.
 
 * level detector stack
 * lvt over standard diode, two long units each, so it conducts near 1.4 V and draws 0.3 uA at 1.8 V
@@ -92,8 +93,30 @@ XPORG3P hold good VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 XPORON RST_N hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XPOROP RST_N hold VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
+* brownout path
+* A VIN dip of a few microseconds passes before det and the timer can follow it (design failure
+* note on short dips). pk follows VIN through 5.2 MOhm onto a 1.8 pF
+* MIM (about 10 us), so through a fast dip it stays near the last good VIN. The lvt pfet from pk
+* to det, gate on VIN, then pulls det up once VIN is more than its threshold below pk: good falls,
+* and the timer empties as VIN comes back. Its well is on pk, so pk cannot drain into VIN through
+* the junction. L of 1 keeps its leakage at VIN off the trip level (1.250 against 1.246 V on
+* ff_hot; 0.35 moved it 40 mV), and W of 4 catches the 3 us dip to 1.2 V at tt that W of 1 missed.
+XPORBR1 VIN b1 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORBR2 b1 b2 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORBR3 b2 b3 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORBR4 b3 b4 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORBR5 b4 b5 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORBR6 b5 b6 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORBR7 b6 b7 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORBR8 b7 b8 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORBR9 b8 b9 VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORBR10 b9 pk VSS sky130_fd_pr__res_high_po w=0.35 l=514
+XPORBC pk VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XPORBP det VIN pk pk sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
 * wire estimates
 CWDET det VSS 2f
 CWTIM tim VSS 2f
 CWHOLD hold VSS 2f
+CWPK pk VSS 2f
 .ends ldo_por

@@ -141,8 +141,9 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
        1 ms ramp, a 10 us ramp and a dip to 0.8 V for 10 us.
      - ``por_block`` at the four corners (``signoff sim``, resistor pull-up): trip 1.246 to
        1.467 V and release 10.4 to 16.3 us after it on the 1 ms ramp, 4.6 to 8.2 us on the
-       10 us ramp. The 10 us dip to 0.8 V resets the controller at every corner. Shorter dips
-       stay open (see the review of the power-on reset below).
+       10 us ramp. The 10 us dip to 0.8 V resets the controller at every corner. With the
+       brownout path (design failure note on short dips) 1 and 3 us dips to 0.3 and 0.8 V do
+       too; short dips to 1.2 V stay open (see the review of the power-on reset below).
    * - DR12
      - At 0.1 mA on ss_hot the pass device carries 0.186 mA in weak inversion with 2.44 mS,
        so the pass pole sits 3.4 times crossover at 100 pF, not the plan's three.
@@ -193,10 +194,12 @@ temperature ends. Runs were of the cell alone on the schematic, with 1 kOhm from
        on ss_hot 10 us dips to 0.4 to 0.8 V were missed.
      - Low. A dfrtp_1 of the controller kept both states through 10 us at 0 V in the
        reviewer's runs
-     - The resistor pull-up of P1 catches the 10 us dips. A supply-drop path for the shorter
-       dips is not built.
-     - ``por_block``: the 10 us dip to 0.8 V is caught at the four corners. Dips of 3 us or less
-       stay on the pending list.
+     - The resistor pull-up of P1 catches the 10 us dips. A brownout path (peak-hold node and
+       an lvt pfet to det) catches the shorter ones.
+     - ``por_block`` (``signoff sim``, tree of commit 608d56a with the brownout path): the 10 us
+       dip to 0.8 V and 1 and 3 us dips to 0.3 and 0.8 V are caught at the four corners. Dips to
+       1.2 V are missed at 1 us on tt, ss_cold and ss_hot and at 3 us on ss_hot, and stay on the
+       pending list.
    * - P3
      - The cell's comments gave 60 to 100 mV of hysteresis and 4 to 10 us of release, where the
        runs gave 36 to 56 mV and 9.7 to 17.5 us.

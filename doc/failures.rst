@@ -150,8 +150,8 @@ With them, ``signoff sim`` of ``por_block`` gives a slow-ramp trip of 1.352 V at
 ss_cold, 1.305 V on ss_hot, 1.246 V on ff_hot, 1.479 V on fs at -40 C and 1.241 V on sf at
 85 C, every one at or below 1.6 V less 120 mV.
 
-Power-on reset missed short VIN dips (open)
--------------------------------------------
+Power-on reset missed short VIN dips
+------------------------------------
 
 In the reset's block bench (``signoff sim`` of ``por_block``), VIN dips from full level to 0.8 V for
 10 us with 1 us edges. With the first cut of the reset, RST_N simply followed VIN down on ss_hot
@@ -166,8 +166,21 @@ on ff_hot), and 3 us dips were missed on ss_hot and on ff_hot above 0.3 V, and a
 on tt. The sx discharge diode and the timer cannot follow a microsecond dip. Catching them needs
 a supply-drop path that does not wait for det, for example a pfet whose source sits on a
 capacitor held near the last good VIN and whose gate is on VIN, pulling det high and emptying the
-timer once VIN falls about one threshold below it. The dips stay on the pending list as
-por-brownout.
+timer once VIN falls about one threshold below it.
+
+Fix, second round: that path, built. pk follows VIN through a 5.2 MOhm res_high_po chain onto a
+1.8 pF MIM (about 10 us), and an lvt pfet (4/1) from pk to det, gate on VIN and well on pk, pulls
+det up when VIN falls faster than pk by more than its threshold. In ``signoff sim`` of
+``por_block`` on the tree of commit 608d56a with the change, dips to 0.3 and 0.8 V for 1 and 3 us
+reset the controller at tt, ss_cold, ss_hot and ff_hot, where none did before. Dips to 1.2 V are
+caught at 3 us on tt and ss_cold and at 1 and 3 us on ff_hot, and still missed at 1 us on tt,
+ss_cold and ss_hot and at 3 us on ss_hot, where 1.2 V lies only 0.4 to 0.6 V under VIN, near the
+pfet's threshold. The slow-ramp trip moved by 5 mV or less (1.250 V on ff_hot, 1.479 V on fs at
+-40 C, 1.240 V on sf at 85 C), a fall from 1.95 to 1.6 V with a 1 us edge gave no reset on
+ff_hot, tt and sf at 85 C, nor one to 1.5 V on ff_hot and sf, and the powerup bench's release moved by under 0.01 us at the four corners. The first try,
+a 1/0.35 pfet, also caught the 1.2 V dips on tt and ff_hot, but its leakage raised the ff_hot trip
+by 40 mV; a 1/1 pfet kept the trip and missed the 3 us dip to 1.2 V on tt. The remaining 1.2 V
+dips stay on the pending list as por-brownout.
 
 Test-channel loop runs came up in reset
 ---------------------------------------

@@ -37,7 +37,7 @@ gain, which carries PSR at 1 kHz and the DC accuracy.
 | `ldo_pass` | `cells/ldo_pass.spice` | pfet_01v8 pass device 800/0.15, res_high_po divider of 12 x 1 kOhm, 10 pF cap_mim_m3_1 load |
 | `ldo_mux` | `cells/ldo_mux.spice` | Four lvt transmission gates, 500 kOhm res_high_po ahead of the VG and VFB gates |
 | `ldo_sink` | `cells/ldo_sink.spice` | 5 mA nfet_01v8 mirror on NS, switched in the source path through an RC, and a 1:500 replica into a 40 kOhm res_high_po |
-| `ldo_por` | `cells/ldo_por.spice` | Power-on reset: level detector, delay timer and Schmitt trigger, joined with EN into the controller's reset RST_N |
+| `ldo_por` | `cells/ldo_por.spice` | Power-on reset: level detector, brownout path, delay timer and Schmitt trigger, joined with EN into the controller's reset RST_N |
 | `ldo_ctrl` | `rtl/ldo_ctrl.sv` | Test controller, synthesised to sky130_fd_sc_hd by `synth/ldo_ctrl.tcl` |
 
 `cells/ldo_top.spice` joins the six blocks and the reset, and `cells/ldo_chip.spice` adds the
