@@ -290,7 +290,7 @@ What we changed, second round:
    and 4.64 mA at ss_cold, ss_hot and tt (4.45 mA at ss_cold at 1 ns without the shunt). Beside
    1 ns runs without the shunt on the tree of commit 97c29dc, the system bench's figures on
    ff_hot and ss_cold moved by at most 1.5 mV in the droop (38.31 against 39.86 mV on ff_hot),
-   1.1 mV in VOUT and 0.03 mA in the sink read (3.965 against 3.968 mA on ff_hot, 4.525
+   1.2 mV in VOUT and 0.03 mA in the sink read (3.965 against 3.968 mA on ff_hot, 4.525
    against 4.494 mA on ss_cold).
 4. The sink bench sends its frame 1 us earlier, as the system bench does, and runs 14.2 us, with
    bypass. The droop step comes at 10 us in place of 30 us: VOUT is flat from 4 us at ss_cold, and
