@@ -97,13 +97,14 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - Misses the 30-minute aim
      - The vout bench is an operating point with the controller's reset nodesets, TCLK is 4 MHz,
        and faults aim at short rows or LVS.
-     - Met. The CI run of commit ad5ab2c took 17 minutes (1004 s) on 8 cores, against 66 minutes
-       for commit 30fca4c and 36 for commit c8d6e29. The changes were KLU and noopiter on the
-       operating points, step ceilings that follow the analog transients, a system bench trimmed
-       to 38 us, and in the system and sink benches a 6 fF shunt on every node with a 3 ns step
-       ceiling in place of 1 ns, the shunt named in the README as an estimate. signoff starts the
-       system bench about 4 minutes in, and its corners take 588 to 640 s. The design failure note
-       on CI time gives each attempt, and the README records each configuration's time.
+     - Met. The CI runs of commits ad5ab2c and d61de03 took 17 and 22 minutes (1004 and
+       1290 s) on 8 cores, against 66 minutes for commit 30fca4c and 36 for commit c8d6e29. The
+       changes were KLU and noopiter on the operating points, step ceilings that follow the
+       analog transients, a system bench trimmed to 38 us, and in the system and sink benches a
+       6 fF shunt on every node with a 3 ns step ceiling in place of 1 ns, the shunt named in the
+       README as an estimate. signoff starts the system bench 4 to 6 minutes in, and its corners
+       take 588 to 828 s. The design failure note on CI time gives each attempt, and the README
+       records each configuration's time.
    * - R10
      - The AC and noise benches start from an operating point in which nothing has reset the
        controller, so the sink could be on and move the pass pole.

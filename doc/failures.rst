@@ -303,7 +303,9 @@ latter signoff started the system bench 9 minutes in, and its corners took 1,240
 With changes 3 and 4, the CI run of commit ad5ab2c took 17 minutes (1004 s). signoff started the
 system bench 4 minutes in, its corners took 588 to 640 s, and function_ok was 1 at all four. The
 sink row read 4.46 to 4.71 mA against 4.48 to 4.72 mA in the run of commit c8d6e29, and every other
-row gave the figures of that run.
+row gave the figures of that run. The CI run of commit d61de03, which adds the reset's brownout
+path, took 22 minutes (1290 s), with the system bench's corners at 742 to 828 s; the cause of
+that difference was not measured.
 
 Cause: the 1 fF estimates leave charges on the flip-flops' nodes below the
 simulator's charge tolerance, so its step control cannot see a latch settle in its other state,
