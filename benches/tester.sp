@@ -31,8 +31,10 @@ srelay forced atest relay 0 tester_relay
 * trtol=1 makes the step follow each clock edge through the flip-flops: with the default, at ff
 * a whole edge and the flip-flops' outputs fell into one 1 ns step, and a counter took a wrong value
 .options trtol=1
-* KLU: half again as fast on the whole chip's transient
-.options klu
+* KLU: half again as fast on the whole chip's transient. bypass skips the evaluation of devices
+* whose terminals have not moved. cshunt: 6 fF from every node to ground, the estimate that the
+* system and sink benches carry, so that a 3 ns step ceiling keeps the controller's logic (README)
+.options klu bypass=1 cshunt=6e-15
 
 .control
 set num_threads=1
@@ -43,8 +45,8 @@ save v(vin) v(vout) v(atest) v(force) v(relay) i(vforce) v(xchip.xtop.vrep) v(xc
 + @m.xchip.xtop.xsink.xm6.msky130_fd_pr__nfet_01v8[id] @m.xchip.xtop.xsink.xm7.msky130_fd_pr__nfet_01v8[id]
 + @m.xchip.xtop.xsink.xm8.msky130_fd_pr__nfet_01v8[id] @m.xchip.xtop.xsink.xm9.msky130_fd_pr__nfet_01v8[id]
 + @m.xchip.xtop.xsink.xmr.msky130_fd_pr__nfet_01v8[id]
-* 1 ns step ceiling: with 2.5 ns or more the controller's latches lose state at clock edges
-tran 10n 27.75u 0 1n
+* 3 ns step ceiling with the shunt above; 1 ns without it
+tran 10n 27.75u 0 3n
 
 * true sink current, the drain currents of the ten mirror slices
 let isink_true = @m.xchip.xtop.xsink.xm0.msky130_fd_pr__nfet_01v8[id]

@@ -90,7 +90,7 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - Production margin
      - The tester calibrates the replica resistor on ATEST with channel 3 selected.
      - ``make tester`` (not in CI) calibrates the path on channel 3 and subtracts the mux switch,
-       which it measures on channel 0. Its sink reads were within -2.9 to +3.1 % of the
+       which it measures on channel 0. Its sink reads were within -3.0 to +3.0 % of the
        transistors' current at the four corners (the datasheet has the table).
    * - DR9
      - CI would take 35 to 55 minutes.

@@ -50,13 +50,12 @@ estimated wire load on every net of the gate netlist (1 fF and 0.5 fF a pin) and
 inner net of a cell. These loads are estimates, not an extraction. `make kit-cell-caps` prints the
 wiring capacitance that Magic extracts from the kit's own flip-flop layout: 1.2 to 3.1 fF on its
 latch and clock nodes and under 0.4 fF on the nodes inside its transistor stacks. The benches that
-clock the controller run with `.options trtol=1`, so that the step follows each clock edge through
-the flip-flops. The system and sink benches also carry `.options cshunt=6e-15`, 6 fF from every
-node to ground. The shunt is an estimate beyond the wire loads and is named here as one: with it a
-3 ns step ceiling gives the controller the logic of a 1 ns run, and without it a ceiling of
-1.25 ns or more let a latch settle in its other state with no clock edge to move it (design
-failure note on CI time). The production-test bench (`make tester`) keeps the 1 ns ceiling and
-no shunt, as in its recorded run.
+clock the controller (system, sink and the production test) run with `.options trtol=1`, so that
+the step follows each clock edge through the flip-flops, and with `.options cshunt=6e-15`, 6 fF
+from every node to ground. The shunt is an estimate beyond the wire loads and is named here as
+one: with it a 3 ns step ceiling gives the controller the logic of a 1 ns run, and without it a
+ceiling of 1.25 ns or more let a latch settle in its other state with no clock edge to move it
+(design failure note on CI time).
 
 The [datasheet](doc/datasheet.md) describes the IP for an integrator.
 

@@ -170,15 +170,17 @@ tester's own 10 MOhm and 10 pF, and the droop is read on channel 0.
 
 | Corner | Droop (mV) | Sink read (mA) | Sink from the transistors (mA) | Read error |
 |---|---|---|---|---|
-| tt | 26.0 | 4.799 | 4.653 | +3.1 % |
-| ss_cold | 14.9 | 4.342 | 4.473 | -2.9 % |
-| ss_hot | 23.1 | 4.460 | 4.516 | -1.2 % |
-| ff_hot | 38.8 | 4.828 | 4.713 | +2.4 % |
+| tt | 25.5 | 4.769 | 4.633 | +3.0 % |
+| ss_cold | 14.3 | 4.317 | 4.452 | -3.0 % |
+| ss_hot | 22.5 | 4.424 | 4.491 | -1.5 % |
+| ff_hot | 37.9 | 4.806 | 4.700 | +2.3 % |
 
-These figures come from `make -j4 tester` on commit 334e972 (`signoff sim` of the tester bench,
-core extracted), with the controller netlist of the CI run and CE still at 11 units. They match
-the earlier run on commit a9b4c95 to the last digit shown. Each corner took 16 to 17 minutes with
-four corners side by side, and CI does not run the procedure.
+These figures come from `make -j4 tester` on the tree of commit 9c20438 with the tester bench's
+6 fF shunt and 3 ns step ceiling, the change that the next commit makes (`signoff sim` of the
+tester bench, core extracted, CE at 9 units, the reset with its brownout path). Each corner took
+about 10.5 minutes with four side by side, and CI does not run the procedure. The run on commit
+334e972, at a 1 ns ceiling without the shunt and with CE at 11 units, read +3.1, -2.9, -1.2 and
++2.4 % at the same corners.
 
 ## Model
 
@@ -202,8 +204,5 @@ at 100 kHz is compared with the chip's own AC run (row model_psr).
 - The undershoot stretch row is not met at ss_hot: about 48 mV against 40 mV.
 - The controller's gates are simulated with estimated wire and junction loads, not an
   extraction. The system and sink benches add a 6 fF shunt on every node, an estimate beyond
-  those loads, so that a 3 ns step ceiling keeps the controller's logic right; the production
-  test runs at a 1 ns ceiling without it. The whole-circuit run is still the longest in CI.
-- The production figures above were taken with CE at 11 units, one change of the error amplifier
-  behind the rest of this sheet. CE sets the loop's slow path, so the droop read may move a
-  little, while the sink and the replica do not depend on it.
+  those loads, so that a 3 ns step ceiling keeps the controller's logic right, and so does the
+  production test. The whole-circuit run is still the longest in CI.
