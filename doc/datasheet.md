@@ -175,9 +175,9 @@ tester's own 10 MOhm and 10 pF, and the droop is read on channel 0.
 | ss_hot | 22.5 | 4.424 | 4.491 | -1.5 % |
 | ff_hot | 37.9 | 4.806 | 4.700 | +2.3 % |
 
-These figures come from `make -j4 tester` on the tree of commit 9c20438 with the tester bench's
-6 fF shunt and 3 ns step ceiling, the change that the next commit makes (`signoff sim` of the
-tester bench, core extracted, CE at 9 units, the reset with its brownout path). Each corner took
+These figures come from `make -j4 tester` on the circuit and benches of commit e77b7af, with the
+tester bench's 6 fF shunt and 3 ns step ceiling (`signoff sim` of the tester bench, core
+extracted, CE at 9 units, the reset with its brownout path). Each corner took
 about 10.5 minutes with four side by side, and CI does not run the procedure. The run on commit
 334e972, at a 1 ns ceiling without the shunt and with CE at 11 units, read +3.1, -2.9, -1.2 and
 +2.4 % at the same corners.
