@@ -7,8 +7,8 @@ MODEL_SIM := $(MODEL_BUILD)/sim-$(CORNER)
 .PHONY: model model-plots
 
 # the noise bench runs too, so the model's noise has the transistors' beside it
-model:
-	@test -f build/ctrl/ldo_ctrl.spice || { echo "model: run make all first" >&2; exit 1; }
+# all: the controller's netlist and the drawn core, which the model's benches simulate extracted
+model: all
 	$(SIGNOFF) sim signoff/ldo.toml model noise --corner $(CORNER) -j 1 --samples 0 --out $(MODEL_SIM)
 	$(PYTHON) -m model.report $(MODEL_SIM)/spec/model/$(CORNER)/model/model.json $(MODEL_BUILD) \
 	  --plots require --noise-log $(MODEL_SIM)/spec/noise/$(CORNER)/run.log
