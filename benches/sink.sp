@@ -15,23 +15,14 @@ vload lset 0 1
 xload vout 0 lset follow_load
 cext vout 0 10p
 
-* trtol=1 makes the step follow each clock edge through the flip-flops: with the default, at ff
-* a whole edge and the flip-flops' outputs fell into one 1 ns step, and a counter took a wrong value
-.options trtol=1
-* KLU: half again as fast on the whole chip's transient. bypass skips the evaluation of devices
-* whose terminals have not moved (11 % faster here, the current within 0.2 %)
-* cshunt: 6 fF from every node to ground, an estimate beyond the wire loads of the controller's
-* netlist (Magic extracts 1.2 to 3.1 fF of wiring on the kit's flip-flop nodes). With the 1 fF
-* estimate alone a step over 1 ns let a latch settle in its other state; a 2 fF shunt still
-* miscounted at 2 ns on ff_hot, and 4 or 6 fF kept the 1 ns logic at 2 to 3 ns (design failure
-* note on CI time)
-.options klu bypass=1 cshunt=6e-15
+* trtol, KLU, bypass and the 6 fF shunt of the clocked benches
+.include clocked.inc
 
 .control
 set num_threads=1
 save i(vin) v(xchip.sink_on) v(xchip.sink_en) v(xchip.xtop.nb) v(xchip.xtop.vrep) v(vout)
-* 3 ns step ceiling with the shunt above. Without it, 1.25 ns, or 2 ns under gear, gave a
-* flip-flop a wrong value in runs of this deck at ff_hot
+* 3 ns step ceiling, with the shunt of clocked.inc. Without it, 1.25 ns, or 2 ns under gear, gave
+* a flip-flop a wrong value in runs of this deck at ff_hot
 tran 10n 14.2u 0 3n
 let isup = -i(vin)
 meas tran t_rise when v(xchip.sink_on)=0.9 rise=1

@@ -15,22 +15,13 @@ vload lset 0 1
 xload vout 0 lset follow_load
 cext vout 0 40p
 
-* trtol=1 makes the step follow each clock edge through the flip-flops: with the default, at ff
-* a whole edge and the flip-flops' outputs fell into one 1 ns step, and a counter took a wrong value
-.options trtol=1
-* KLU: half again as fast on the whole chip's transient. bypass skips the evaluation of devices
-* whose terminals have not moved, which are most of the controller's between edges.
-* cshunt: 6 fF from every node to ground, an estimate beyond the wire loads of the controller's
-* netlist (Magic extracts 1.2 to 3.1 fF of wiring on the kit's flip-flop nodes). With the 1 fF
-* estimate alone a step over 1 ns let a latch settle in its other state; a 2 fF shunt still
-* miscounted at 2 ns on ff_hot, and 4 or 6 fF kept the 1 ns logic at 2 to 3 ns (design failure
-* note on CI time)
-.options klu bypass=1 cshunt=6e-15
+* trtol, KLU, bypass and the 6 fF shunt of the clocked benches
+.include clocked.inc
 
 .control
 set num_threads=1
 save v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)
-* 3 ns step ceiling with the shunt above; 1 ns without it
+* 3 ns step ceiling, with the shunt of clocked.inc; 1 ns without it
 tran 10n 38u 0 3n
 set wr_singlescale
 set wr_vecnames

@@ -28,13 +28,8 @@ vrelay relay 0 pwl(0 0 7.25u 0 7.27u 1 9.25u 1 9.27u 0 19.75u 0 19.77u 1 22.25u 
 srelay forced atest relay 0 tester_relay
 .model tester_relay sw vt=0.5 vh=0 ron=1 roff=1e12
 
-* trtol=1 makes the step follow each clock edge through the flip-flops: with the default, at ff
-* a whole edge and the flip-flops' outputs fell into one 1 ns step, and a counter took a wrong value
-.options trtol=1
-* KLU: half again as fast on the whole chip's transient. bypass skips the evaluation of devices
-* whose terminals have not moved. cshunt: 6 fF from every node to ground, the estimate that the
-* system and sink benches carry, so that a 3 ns step ceiling keeps the controller's logic (README)
-.options klu bypass=1 cshunt=6e-15
+* trtol, KLU, bypass and the 6 fF shunt of the clocked benches
+.include clocked.inc
 
 .control
 set num_threads=1
@@ -45,7 +40,7 @@ save v(vin) v(vout) v(atest) v(force) v(relay) i(vforce) v(xchip.xtop.vrep) v(xc
 + @m.xchip.xtop.xsink.xm6.msky130_fd_pr__nfet_01v8[id] @m.xchip.xtop.xsink.xm7.msky130_fd_pr__nfet_01v8[id]
 + @m.xchip.xtop.xsink.xm8.msky130_fd_pr__nfet_01v8[id] @m.xchip.xtop.xsink.xm9.msky130_fd_pr__nfet_01v8[id]
 + @m.xchip.xtop.xsink.xmr.msky130_fd_pr__nfet_01v8[id]
-* 3 ns step ceiling with the shunt above; 1 ns without it
+* 3 ns step ceiling, with the shunt of clocked.inc; 1 ns without it
 tran 10n 27.75u 0 3n
 
 * true sink current, the drain currents of the ten mirror slices

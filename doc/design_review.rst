@@ -197,7 +197,7 @@ temperature ends. Runs were of the cell alone on the schematic, with 1 kOhm from
        reviewer's runs
      - The resistor pull-up of P1 catches the 10 us dips. A brownout path (peak-hold node and
        an lvt pfet to det) catches the shorter ones.
-     - ``por_block`` (``signoff sim``, tree of commit 608d56a with the brownout path): the 10 us
+     - ``por_block`` (``signoff sim``, schematic, the reset of commit f378122): the 10 us
        dip to 0.8 V and 1 and 3 us dips to 0.3 and 0.8 V are caught at the four corners. Dips to
        1.2 V are missed at 1 us on tt, ss_cold and ss_hot and at 3 us on ss_hot, and stay on the
        pending list.

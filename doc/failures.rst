@@ -171,7 +171,8 @@ timer once VIN falls about one threshold below it.
 Fix, second round: that path, built. pk follows VIN through a 5.2 MOhm res_high_po chain onto a
 1.8 pF MIM (about 10 us), and an lvt pfet (4/1) from pk to det, gate on VIN and well on pk, pulls
 det up when VIN falls faster than pk by more than its threshold. In ``signoff sim`` of
-``por_block`` on the tree of commit 608d56a with the change, dips to 0.3 and 0.8 V for 1 and 3 us
+``por_block`` (schematic, as ldo_por is not drawn) on the tree of commit 608d56a with the change,
+which commit f378122 made, dips to 0.3 and 0.8 V for 1 and 3 us
 reset the controller at tt, ss_cold, ss_hot and ff_hot, where none did before. Dips to 1.2 V are
 caught at 3 us on tt and ss_cold and at 1 and 3 us on ff_hot, and still missed at 1 us on tt,
 ss_cold and ss_hot and at 3 us on ss_hot, where 1.2 V lies only 0.4 to 0.6 V under VIN, near the
@@ -181,6 +182,16 @@ ff_hot, tt and sf at 85 C, nor one to 1.5 V on ff_hot and sf, and the powerup be
 a 1/0.35 pfet, also caught the 1.2 V dips on tt and ff_hot, but its leakage raised the ff_hot trip
 by 40 mV; a 1/1 pfet kept the trip and missed the 3 us dip to 1.2 V on tt. The remaining 1.2 V
 dips stay on the pending list as por-brownout.
+
+make model and make tester failed from a clean clone
+----------------------------------------------------
+
+From a fresh tree, ``make model CORNER=ss_hot`` stopped with "run make all first". ``make
+tester`` had the same gap on reading: it built the frames and the controller but not the drawn
+core that its bench simulates extracted (it was not run from a fresh tree before the fix). Cause:
+the targets checked for, or built, only part of what their benches read. Fix: both depend on
+``all`` (controller netlist, frames and the drawn core); ``make model CORNER=ss_hot`` and ``make
+tester-tt`` then ran from trees with no ``build/`` on commit b848872's files.
 
 Test-channel loop runs came up in reset
 ---------------------------------------

@@ -5,7 +5,7 @@ CTRL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 CTRL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CTRL_INSTANCE := xchip.xctrl
 
-.PHONY: ctrl-netlist logic ctrl-smoke flow kit-cell-caps
+.PHONY: ctrl-netlist logic ctrl-smoke flow
 
 CTRL_CHANNELS := $(CTRL_BUILD)/ldo_ctrl_channel1.nodeset $(CTRL_BUILD)/ldo_ctrl_channel2.nodeset
 
@@ -35,9 +35,3 @@ ctrl-smoke: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset te
 # the controller placed and routed by the stock OpenROAD flow, under build/flow
 flow: $(CTRL_BUILD)/ldo_ctrl.v flow/run.sh flow/config.mk flow/constraint.sdc flow/flow_report.py
 	bash flow/run.sh
-
-# wiring capacitance of the kit's flip-flop from Magic's extraction of its layout, beside the
-# estimates that the controller's netlist and the clocked benches use
-kit-cell-caps:
-	@command -v magic >/dev/null 2>&1 || { echo "kit-cell-caps: magic not found" >&2; exit 1; }
-	$(PYTHON) scripts/kit_cell_caps.py sky130_fd_sc_hd__dfrtp_1

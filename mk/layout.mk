@@ -3,7 +3,7 @@
 LAYOUT_BUILD := build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-draw layout-png
+.PHONY: layout layout-draw layout-png kit-cell-caps
 
 layout-draw:
 	@command -v magic >/dev/null 2>&1 || { echo "layout: magic not found" >&2; exit 1; }
@@ -16,3 +16,9 @@ layout: layout-draw all
 
 layout-png: layout-draw
 	klayout -zz -r layout/png.py -rd gds=$(LAYOUT_BUILD)/ldo_pa.gds -rd png=doc/core_layout.png
+
+# wiring capacitance of the kit's flip-flop from Magic's extraction of its layout, beside the
+# estimates that the controller's netlist and the clocked benches use
+kit-cell-caps:
+	@command -v magic >/dev/null 2>&1 || { echo "kit-cell-caps: magic not found" >&2; exit 1; }
+	$(PYTHON) scripts/kit_cell_caps.py sky130_fd_sc_hd__dfrtp_1 --magicrc $(MAGICRC)

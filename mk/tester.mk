@@ -12,8 +12,9 @@ build/frames/tester.sp: scripts/frames.py mk/tester.mk
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/frames.py --start 2u --high '{vdd}' $(TESTER_FRAMES) -o $@
 
-# one corner a target, so make -j2 tester runs two at once; all draws the core that it simulates extracted
-$(addprefix tester-,$(TESTER_CORNERS)): tester-%: build/frames/tester.sp all
+# one corner a target, so make -j2 tester runs two at once; all writes its frames, builds the
+# controller and draws the core that it simulates extracted
+$(addprefix tester-,$(TESTER_CORNERS)): tester-%: all
 	$(SIGNOFF) sim signoff/ldo.toml tester --corner $* -j 1 --out $(TESTER_BUILD)/$*
 
 tester: $(addprefix tester-,$(TESTER_CORNERS))

@@ -6,7 +6,8 @@ ground and between nodes. Each node's figure is the sum of the capacitors that t
 capacitance (gates and junctions) left out, since the models give that. This is the check behind
 the controller's wire-load estimates in scripts/ctrl_netlist.py and the shunt of the clocked benches.
 
-Usage: kit_cell_caps.py CELL [--out FOLDER]   (CELL such as sky130_fd_sc_hd__dfrtp_1)
+Usage: kit_cell_caps.py CELL --magicrc RC [--out FOLDER]   (CELL such as sky130_fd_sc_hd__dfrtp_1;
+make kit-cell-caps passes the kit's magicrc)
 """
 import argparse
 import os
@@ -38,12 +39,11 @@ def node_caps(spice_text):
     return dict(caps)
 
 
-def extract(cell, folder):
+def extract(cell, rc, folder):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuntimeError("PDK_ROOT is not set")
     layout = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/mag" / f"{cell}.mag"
-    rc = Path(root) / "sky130A/libs.tech/magic/sky130A.magicrc"
     for path in (layout, rc):
         if not path.is_file():
             raise RuntimeError(f"{path} is missing")
@@ -65,10 +65,11 @@ def extract(cell, folder):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cell")
+    parser.add_argument("--magicrc", required=True, type=Path)
     parser.add_argument("--out", default="build/kit_cell_caps")
     args = parser.parse_args(argv)
     try:
-        caps = node_caps(extract(args.cell, (Path(args.out) / args.cell).resolve()))
+        caps = node_caps(extract(args.cell, args.magicrc, (Path(args.out) / args.cell).resolve()))
     except (RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

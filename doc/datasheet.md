@@ -198,9 +198,9 @@ at 100 kHz is compared with the chip's own AC run (row model_psr).
   Normal operation).
 - The power-on reset misses short VIN dips to 1.2 V: 1 us dips at tt, ss_cold and ss_hot and
   3 us dips at ss_hot, with 1 us edges. Dips to 0.3 and 0.8 V of 1 and 3 us, and the 10 us dip
-  to 0.8 V, are caught at the four corners (por_block, signoff sim). In the design review's runs a flip-flop of the
-  controller kept its state through 10 us at 0 V, so a missed dip should leave test mode off in
-  normal use.
+  to 0.8 V, are caught at the four corners (signoff sim of por_block, schematic, on the reset of
+  commit f378122). In the design review's runs a flip-flop of the controller kept its state
+  through 10 us at 0 V, so a missed dip should leave test mode off in normal use.
 - The undershoot stretch row is not met at ss_hot: about 48 mV against 40 mV.
 - The controller's gates are simulated with estimated wire and junction loads, not an
   extraction. The system and sink benches add a 6 fF shunt on every node, an estimate beyond
