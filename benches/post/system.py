@@ -15,16 +15,11 @@ switches SINK_CYCLES periods after it. Windows that wait for analog settling are
 import os
 import sys
 
+from design import VOUT_NOMINAL, VOUT_BAND, SINK_NOMINAL_A, SINK_BAND, SINK_RATIO, SINK_CYCLES
 from waveform import WaveformError, average, read_frames, read_wrdata, run_folder
 
-VOUT_NOMINAL = 1.2
-VOUT_BAND = 0.03
 ATEST_FOLLOW_V = 10e-3
 DROOP_RANGE_V = (1e-3, 80e-3)
-SINK_NOMINAL_A = 5e-3
-SINK_BAND = 0.25
-SINK_RATIO = 500
-SINK_CYCLES = 16
 # replica resistor at its nominal sheet resistance; the production procedure calibrates it instead
 REPLICA_OHMS = 40.15e3
 

@@ -7,13 +7,11 @@ import os
 import sys
 
 import waveform
+from design import VOUT_NOMINAL, SINK_RATIO, SINK_CYCLES
 from waveform import WaveformError, average, read_wrdata, run_folder
 
-SINK_RATIO = 500
-SINK_CYCLES = 16
 TESTER_LOAD_OHMS = 10e6
 TESTER_LOAD_FARADS = 10e-12
-VOUT_NOMINAL = 1.2
 MISS_FRACTION = 0.10
 # a channel is taken to be on ATEST when ATEST sits this close to the node's expected level
 CHANNEL_BAND_V = 0.1
