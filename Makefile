@@ -6,12 +6,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Only the zeros that the checks need: twelve ahead of the first frame, so that VOUT has settled
-# from start-up on every corner before the half microsecond ahead of its start bit that the judge
+# Only the zeros that the checks need: thirty-six ahead of the first frame, so that VOUT has settled
+# from the soft start on every corner before the half microsecond ahead of its start bit that the judge
 # reads, eight ahead of each later frame, sixteen after the frame for channel 0 (the sink's first
 # step, ended by the next frame), twenty-four after channel 3 (a whole sink step for the replica
 # read) and six after the exit frame.
-SYSTEM_FRAMES := idle:12 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:16 good:1:0:1 idle:8 good:2:0:1 idle:8 good:3:1:1 idle:24 exit idle:6
+SYSTEM_FRAMES := idle:36 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:16 good:1:0:1 idle:8 good:2:0:1 idle:8 good:3:1:1 idle:24 exit idle:6
 FRAMES := build/frames/sink.sp build/frames/system.sp
 TT_BENCHES := vout psr loop droop
 

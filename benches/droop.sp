@@ -9,8 +9,8 @@ ven en_src 0 pwl(0 0 0.5u 0 0.51u {vdd})
 ren en_src en 1k
 
 xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
-* VOUT is flat from 4 us at ss_cold, so the step starts at 10 us
-vload lset 0 pwl(0 1 10u 1 11u 10)
+* The soft start has VOUT flat from 10 us at ss_cold, so the step starts at 15 us
+vload lset 0 pwl(0 1 15u 1 16u 10)
 xload vout 0 lset follow_load
 cext vout 0 {cload-10p}
 
@@ -22,7 +22,7 @@ set num_threads=1
 save v(vout)
 * 20 ns step ceiling: the default of 5 ns took four times the steps for the same figures
 * (at tt: 35.26 against 35.21 mV undershoot, 1.334 against 1.333 us settling)
-tran 5n 20u 0 20n
+tran 5n 25u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vout)

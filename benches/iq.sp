@@ -16,9 +16,10 @@ cext vout 0 10p
 .control
 set num_threads=1
 save i(vin) v(ibias) v(vout)
-tran 20n 15u
-meas tran ivin avg i(vin) from=13u to=15u
-meas tran vbias avg v(ibias) from=13u to=15u
+* read once the soft start's ramp has reached VIN and its charging current has stopped
+tran 20n 20u
+meas tran ivin avg i(vin) from=18u to=20u
+meas tran vbias avg v(ibias) from=18u to=20u
 * VIN's current plus what flows into the IBIAS pin (the source less its 1 MOhm shunt)
 let iq_ua = 1e6*(-ivin + 10u - vbias/1meg)
 echo "iq_ua = $&iq_ua"

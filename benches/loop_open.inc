@@ -3,13 +3,14 @@
 .include ../build/ctrl/ldo_ctrl.spice
 
 .subckt ldo_top_open VIN VSS VOUT EN VREF1 VREF2 IBIAS ATEST SEL0 SEL1 SEL2 SEL3 SINK_ON SINK_EN RST_N VFBA VFBD
-xea VIN VSS EN IBIAS VREF1 VFBA VOUT VP PB NB NS SINK_EN ldo_ea
-xpa VIN VSS PB VFBA VREF2 VP ldo_pa
+xea VIN VSS EN IBIAS REF1 VFBA VOUT VP PB NB NS SINK_EN ldo_ea
+xpa VIN VSS PB VFBA REF2 VP ldo_pa
 xbuf VIN VSS EN NB VP VG ldo_buf
 xpass VIN VSS VG VOUT VFBD ldo_pass
 xmux VIN VSS SEL0 SEL1 SEL2 SEL3 VOUT VG VFBA VREP ATEST ldo_mux
 xsink VIN VSS NS SINK_ON VOUT VREP ldo_sink
-xpor VIN VSS EN RST_N ldo_por
+xss VIN VSS EN VIN_OK PB VREF1 VREF2 REF1 REF2 ldo_softstart
+xpor VIN VSS EN RST_N VIN_OK ldo_por
 CWVP VP VSS 30f
 CWVG VG VSS 40f
 CWFB VFBA VSS 30f

@@ -22,7 +22,7 @@ cext vout 0 40p
 set num_threads=1
 save v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)
 * 3 ns step ceiling, with the shunt of clocked.inc; 1 ns without it
-tran 10n 38u 0 3n
+tran 10n 44u 0 3n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)

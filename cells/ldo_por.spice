@@ -1,5 +1,5 @@
 * ldo_por: power-on reset for the test controller, joined with EN
-.subckt ldo_por VIN VSS EN RST_N
+.subckt ldo_por VIN VSS EN RST_N VIN_OK
 
 * RST_N stays low until VIN has passed 1.24 to 1.48 V and a further 4.6 to 20 us, so the
 * controller never powers up in test mode with EN tied to VIN. A fast VIN dip of more than a
@@ -92,6 +92,10 @@ XPORG3P hold good VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 * drives the controller's two RESET_B pins and their wire
 XPORON RST_N hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XPOROP RST_N hold VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* level out to the soft start
+XPOROKN VIN_OK bad VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+XPOROKP VIN_OK bad VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
 
 * brownout path
 * A VIN dip of a few microseconds passes before det and the timer can follow it (design failure

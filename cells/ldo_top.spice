@@ -1,12 +1,13 @@
 * ldo_top: the analog blocks of tallrange-ldo and the controller's power-on reset
 .subckt ldo_top VIN VSS VOUT EN VREF1 VREF2 IBIAS ATEST SEL0 SEL1 SEL2 SEL3 SINK_ON SINK_EN RST_N
-xea VIN VSS EN IBIAS VREF1 VFB VOUT VP PB NB NS SINK_EN ldo_ea
-xpa VIN VSS PB VFB VREF2 VP ldo_pa
+xss VIN VSS EN VIN_OK PB VREF1 VREF2 REF1 REF2 ldo_softstart
+xea VIN VSS EN IBIAS REF1 VFB VOUT VP PB NB NS SINK_EN ldo_ea
+xpa VIN VSS PB VFB REF2 VP ldo_pa
 xbuf VIN VSS EN NB VP VG ldo_buf
 xpass VIN VSS VG VOUT VFB ldo_pass
 xmux VIN VSS SEL0 SEL1 SEL2 SEL3 VOUT VG VFB VREP ATEST ldo_mux
 xsink VIN VSS NS SINK_ON VOUT VREP ldo_sink
-xpor VIN VSS EN RST_N ldo_por
+xpor VIN VSS EN RST_N VIN_OK ldo_por
 
 * wire estimates between blocks
 CWVP VP VSS 30f

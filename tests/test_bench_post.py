@@ -159,10 +159,47 @@ def test_startup_of_ramp():
     times = [index * 1e-8 for index in range(4001)]
     enable = ramp(times, 1e-6, 1.01e-6, 0.0, 1.8)
     vout = ramp(times, 1e-6, 11e-6, 0.0, 1.2)
-    t_on, final = startup.startup_time(times, enable, vout)
+    edge, final, peak = startup.levels(times, enable, vout)
+    assert edge == pytest.approx(1.005e-6)
     assert final == pytest.approx(1.2)
+    assert peak == pytest.approx(1.2)
     # reaches 97 % of 1.2 V at 1 us + 9.7 us; the enable edge is at 1.005 us
-    assert t_on == pytest.approx(9.7e-6 - 0.005e-6, rel=1e-3)
+    assert startup.startup_time(times, enable, vout) == pytest.approx(9.7e-6 - 0.005e-6, rel=1e-3)
+
+
+def test_startup_peak_of_overshoot():
+    times = [index * 1e-8 for index in range(4001)]
+    enable = ramp(times, 1e-6, 1.01e-6, 0.0, 1.8)
+    # 1.3 V peak at 3 us, back at 1.2 V from 5 us
+    vout = [min(1.3 * (t - 1e-6) / 2e-6, 1.3) if t < 3e-6 else max(1.2, 1.3 - 0.05 * (t - 3e-6) / 1e-6)
+            for t in times]
+    _, _, peak = startup.levels(times, enable, vout)
+    assert peak == pytest.approx(1.3, abs=1e-6)
+    # leaves the upper band edge (1.236 V) on the way down at 4.28 us
+    assert startup.startup_time(times, enable, vout) == pytest.approx(4.28e-6 - 1.005e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("level", [1.8, 0.9])
+def test_startup_gives_no_time_off_the_nominal_level(tmp_path, level):
+    times = [index * 1e-8 for index in range(4001)]
+    enable = ramp(times, 1e-6, 1.01e-6, 0.0, 1.8)
+    vout = ramp(times, 1e-6, 2e-6, 0.0, level)
+    with pytest.raises(WaveformError):
+        startup.startup_time(times, enable, vout)
+    with open(tmp_path / "wave.txt", "w") as handle:
+        handle.write(" time v(en) v(vout)\n")
+        for row in zip(times, enable, vout):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    script = os.path.join(POST, "startup.py")
+    result = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0 and "t_on_us" not in result.stdout
+    assert f"vout_final_v = {level:.5g}" in result.stdout
+
+
+def test_startup_script_fails_without_data(tmp_path):
+    script = os.path.join(POST, "startup.py")
+    result = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0 and "t_on_us" not in result.stdout and "vout_peak_v" not in result.stdout
 
 
 def test_wrdata_reader_refuses_garbled(tmp_path):

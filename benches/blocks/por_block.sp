@@ -5,7 +5,7 @@
 VIN vin 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+1u} {vdip} {tdip+1u+tdipl} {vdip} {tdip+2u+tdipl} {vdd})
 REN vin en 1k
 
-XDUT vin 0 en rst ldo_por
+XDUT vin 0 en rst vin_ok ldo_por
 
 * controller's two RESET_B pins and the wire to them
 CRB rst 0 20f
