@@ -10,6 +10,8 @@ Items, in order on the wire:
   bits:B...             raw bits, for stray edges
 
 Zeros are added ahead of each frame item so that its start bit follows at least --gap zeros.
+Each frame's last-bit time is also written as .param frameN_last (N from 1), for bench sources
+that must follow the frames.
 """
 
 import argparse
@@ -141,6 +143,8 @@ def source_text(items, period=250e-9, edge=10e-9, start=2e-6, high="1.8", gap=8,
     lines = [f"* TCLK and TDI from frames.py: {' '.join(items)}"]
     for number, (item, last) in enumerate(frames, 1):
         lines.append(f"* frame {number} {item} last bit at {spice_time(start + last * period)}")
+    lines += [f".param frame{number}_last={spice_time(start + last * period)}"
+              for number, (_, last) in enumerate(frames, 1)]
     lines.append(f"* stream of {len(stream)} bits, last edge at "
                  f"{spice_time(start + (len(stream) - 1) * period)}")
 

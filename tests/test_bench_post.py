@@ -15,6 +15,7 @@ import droop  # noqa: E402
 import loop_margin  # noqa: E402
 import startup  # noqa: E402
 import system  # noqa: E402
+import tester  # noqa: E402
 from waveform import WaveformError, average, read_wrdata, settle_time  # noqa: E402
 
 
@@ -199,3 +200,189 @@ def test_frame_times_read_and_checked(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(WaveformError):
         system.read_frame_times(str(path))
+
+
+# system bench: calibrated sink read on a made-up chip
+
+VIN = 1.8
+PERIOD = 250e-9
+
+
+def system_items():
+    with open(os.path.join(HERE, "..", "Makefile")) as handle:
+        for line in handle:
+            if line.startswith("SYSTEM_FRAMES :="):
+                return line.split(":=", 1)[1].split()
+    raise AssertionError("no SYSTEM_FRAMES in the Makefile")
+
+
+def write_system_frames(path):
+    sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+    import frames
+    path.write_text(frames.source_text(system_items(), period=PERIOD, start=1e-6, high="{vdd}"))
+    return str(path)
+
+
+def clip(value):
+    return min(max(value, 0.0), 1.0)
+
+
+def system_wave(frame_times, resistor=40e3, switch=1.5e3, sink=5e-3, true_sink=None, droop=20e-3,
+                step_sign=1, relay0=(0.25e-6, 1.45e-6), relay3=(0.25e-6, 1.45e-6)):
+    """Pin and controller waveforms of a chip whose replica path is resistor + switch.
+
+    The replica carries sink / 500 through the resistor alone and ATEST carries the tester's
+    10 MOhm. The relay closes at the given times after the frames for channels 0 and 3. The SEL
+    lines and the sink's current follow the controller's edges 50 ns late, as the mux and the
+    sink's gate RC do."""
+    wrong, cut, good0, good1, good2, good3, leave = frame_times
+    half = 16 * PERIOD
+    path = resistor + switch
+    load = tester.TESTER_LOAD_OHMS
+    true_sink = sink if true_sink is None else true_sink
+    sink_spans = [(good0 + half, good1), (good3 + half, good3 + 2 * half)]
+    lag = 50e-9
+    channels = [(frame + lag, number) for frame, number in
+                ((good0, 0), (good1, 1), (good2, 2), (good3, 3), (leave, None))]
+    columns = {name: [] for name in system.COLUMNS}
+    stop = leave + 1.5e-6
+    for index in range(int(round(stop / 10e-9)) + 1):
+        time = index * 10e-9
+        channel = None
+        for start, number in channels:
+            if time >= start:
+                channel = number
+        sink_on = sum(clip((time - on) / 20e-9) - clip((time - off) / 20e-9) for on, off in sink_spans)
+        fraction = sum(clip((time - on - lag) / 1e-6) - clip((time - off - lag) / 1e-6)
+                       for on, off in sink_spans)
+        vout = 1.2 - droop * fraction
+        closed = 0.0
+        for frame, (close, release) in ((good0, relay0), (good3, relay3)):
+            closed += clip((time - frame - close) / 20e-9) - clip((time - frame - release) / 20e-9)
+        if time < good3:
+            force = 1.25 - 0.1 * clip((time - good0 - 0.85e-6) / 20e-9)
+        else:
+            force = VIN - 0.4 + 0.35 * clip((time - good3 - 0.85e-6) / 20e-9)
+        replica = step_sign * fraction * sink / 500
+        iforce = 0.0
+        if channel == 0 and closed > 0.5:
+            atest = force
+            iforce = (vout - force) / switch - force / load
+        elif channel == 3 and closed > 0.5:
+            atest = force
+            iforce = (VIN - force) / path - force / load
+        elif channel == 0:
+            atest = vout / (1 + switch / load)
+        elif channel == 3:
+            atest = (VIN - resistor * replica) / (1 + path / load)
+        else:
+            atest = {1: 0.8, 2: 0.5}.get(channel, 0.0)
+        values = {"time": time, "v(vin)": VIN, "v(vout)": vout, "v(atest)": atest,
+                  "v(xchip.sink_on)": VIN * sink_on,
+                  "v(xchip.sink_en)": VIN * (good0 <= time < leave),
+                  "v(force)": force, "v(relay)": closed, "iforce": iforce,
+                  "isink_true": true_sink * fraction}
+        for number in range(4):
+            values[f"v(xchip.sel{number})"] = VIN * (channel == number)
+        for name, value in values.items():
+            columns[name].append(value)
+    return columns
+
+
+def judge_system(tmp_path, **chip):
+    frame_times, period = system.read_frame_times(write_system_frames(tmp_path / "frames.sp"))
+    return system.judge(system_wave(frame_times, **chip), frame_times, period)
+
+
+def test_system_read_with_the_calibrated_resistor(tmp_path):
+    # 33 kOhm would read 18 % low at the nominal 40.15 kOhm, 47 kOhm 17 % high
+    for resistor, switch, sink in ((33e3, 1e3, 4.4e-3), (47e3, 2.5e3, 5.6e-3)):
+        checks, figures = judge_system(tmp_path, resistor=resistor, switch=switch, sink=sink)
+        assert figures["switch_kohm"] == pytest.approx(switch / 1e3, rel=1e-3)
+        assert figures["replica_kohm"] == pytest.approx(resistor / 1e3, rel=1e-3)
+        assert figures["sink_read_ma"] == pytest.approx(1e3 * sink, rel=2e-3)
+        assert figures["sink_true_ma"] == pytest.approx(1e3 * sink, rel=1e-3)
+        assert figures["sink_error_pct"] == pytest.approx(0.0, abs=0.2)
+        assert all(checks.values()), [name for name, passed in checks.items() if not passed]
+
+
+def test_system_sink_out_of_band_fails_on_any_resistor(tmp_path):
+    # 3.5 mA through 47 kOhm would read 4.1 mA at the nominal resistor and pass
+    checks, figures = judge_system(tmp_path, resistor=47e3, sink=3.5e-3)
+    assert figures["sink_read_ma"] == pytest.approx(3.5, rel=2e-3)
+    assert not checks["sink_in_range"]
+    # 6.5 mA through 33 kOhm would read 5.3 mA
+    checks, figures = judge_system(tmp_path, resistor=33e3, sink=6.5e-3)
+    assert figures["sink_read_ma"] == pytest.approx(6.5, rel=2e-3)
+    assert not checks["sink_in_range"]
+
+
+def test_system_read_error_against_the_transistors(tmp_path):
+    low = judge_system(tmp_path, sink=4.4e-3, true_sink=5e-3)[1]
+    assert low["sink_error_pct"] == pytest.approx(-12.0, abs=0.2)
+    high = judge_system(tmp_path, sink=5e-3, true_sink=4.4e-3)[1]
+    assert high["sink_error_pct"] == pytest.approx(13.64, abs=0.2)
+
+
+def test_system_swapped_step_fails(tmp_path):
+    checks, figures = judge_system(tmp_path, step_sign=-1)
+    assert figures["sink_read_ma"] == pytest.approx(-5.0, rel=2e-3)
+    assert not checks["sink_in_range"]
+
+
+def test_system_follow_and_droop_around_the_force(tmp_path):
+    checks, figures = judge_system(tmp_path, droop=20e-3)
+    # VOUT's 1.2 V into 10 MOhm through 1.5 kOhm
+    assert figures["atest_follow_mv"] == pytest.approx(-0.18, abs=0.005)
+    assert figures["droop_mv"] == pytest.approx(20.0, abs=0.2)
+    assert checks["atest_follows_vout"] and checks["droop_in_range"]
+
+
+def test_system_relay_out_of_place_is_refused(tmp_path):
+    # never closed on channel 0, open into the droop, open into the replica read
+    for chip in ({"relay0": (30e-6, 31e-6)}, {"relay0": (0.25e-6, 4.5e-6)},
+                 {"relay3": (0.25e-6, 3.5e-6)}):
+        with pytest.raises(WaveformError, match="relay"):
+            judge_system(tmp_path, **chip)
+
+
+def test_system_switch_not_less_than_the_path_is_refused(tmp_path):
+    with pytest.raises(WaveformError, match="switch"):
+        judge_system(tmp_path, resistor=-1e3, switch=2e3)
+
+
+def test_system_script_fails_on_missing_and_garbled(tmp_path):
+    script = os.path.join(POST, "system.py")
+    frames_file = write_system_frames(tmp_path / "frames.sp")
+    frame_times, _ = system.read_frame_times(frames_file)
+    wave = system_wave(frame_times)
+
+    def run():
+        return subprocess.run([sys.executable, script, frames_file, str(tmp_path)],
+                              capture_output=True, text=True)
+
+    def write(columns):
+        names = list(columns)
+        lines = [" " + " ".join(names)]
+        lines += [" " + " ".join(f"{value:.10e}" for value in row)
+                  for row in zip(*(columns[name] for name in names))]
+        (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+
+    assert run().returncode != 0
+
+    write(wave)
+    good = run()
+    assert good.returncode == 0, good.stderr
+    assert "sink_read_ma = 5" in good.stdout and "sink_true_ma = 5" in good.stdout
+    assert "function_ok = 1" in good.stdout
+
+    write({name: values for name, values in wave.items() if name != "isink_true"})
+    missing = run()
+    assert missing.returncode != 0 and "function_ok" not in missing.stdout
+
+    write(wave)
+    text = (tmp_path / "wave.txt").read_text().splitlines()
+    text[2000] = text[2000].replace("e", "x", 1)
+    (tmp_path / "wave.txt").write_text("\n".join(text) + "\n")
+    garbled = run()
+    assert garbled.returncode != 0 and "function_ok" not in garbled.stdout

@@ -40,6 +40,14 @@ def test_exit_frame_edges():
     ]
     assert "VTCLK tclk_src 0 PULSE(0 1.8 995n 10n 10n 115n 250n)" in text
     assert "* frame 1 exit last bit at 5000n" in text
+    assert ".param frame1_last=5000n" in text
+
+
+def test_frame_times_as_parameters():
+    text = frames.source_text(["idle:4", "good:3:1:1", "exit"], period=250e-9, start=1e-6)
+    # the first frame follows eight zeros, the exit frame another eight
+    assert re.findall(r"^\.param (\S+)=(\S+)$", text, re.MULTILINE) == [
+        ("frame1_last", "5000n"), ("frame2_last", "9250n")]
 
 
 def test_tdi_sampled_on_rising_edges():

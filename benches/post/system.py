@@ -5,7 +5,9 @@ function_ok is 1 when all of these hold in the run: VOUT within 3 % after EN; a 
 a cut-off frame leave every SEL line and SINK_EN low; a good frame selects channel 0 and ATEST
 follows VOUT within 10 mV; the sink steps give a droop between 1 and 80 mV on ATEST; VOUT stays
 within 3 % while channels 1 and 2 are selected and at each change of channel; channel 3 reads a
-sink current within 25 % of 5 mA; and an exit frame leaves every test output low.
+sink current within 25 % of 5 mA; and an exit frame leaves every test output low. The sink read
+takes the replica resistor from two forced points on channel 3 less the switch from two on
+channel 0, as the production procedure does, and is printed beside the sink's own current.
 
 Usage: system.py FRAMES_FILE [RUN_FOLDER]. Frame times and the TCLK period come from FRAMES_FILE,
 the TCLK and TDI sources that scripts/frames.py wrote for the bench. Windows that follow the
@@ -15,16 +17,18 @@ switches SINK_CYCLES periods after it. Windows that wait for analog settling are
 import os
 import sys
 
-from design import VOUT_NOMINAL, VOUT_BAND, SINK_NOMINAL_A, SINK_BAND, SINK_RATIO, SINK_CYCLES
+from design import VOUT_NOMINAL, VOUT_BAND, SINK_NOMINAL_A, SINK_BAND, SINK_CYCLES
+from tester import calibrate, force_windows, sink_read
 from waveform import WaveformError, average, read_frames, read_wrdata, run_folder
 
 ATEST_FOLLOW_V = 10e-3
 DROOP_RANGE_V = (1e-3, 80e-3)
-# replica resistor at its nominal sheet resistance; the production procedure calibrates it instead
-REPLICA_OHMS = 40.15e3
+# ATEST settles on VOUT through the switch in tens of ns once the relay opens
+RELEASE_SETTLE_S = 0.25e-6
 
 COLUMNS = ["time", "v(vin)", "v(vout)", "v(atest)", "v(xchip.sel0)", "v(xchip.sel1)",
-           "v(xchip.sel2)", "v(xchip.sel3)", "v(xchip.sink_on)", "v(xchip.sink_en)"]
+           "v(xchip.sel2)", "v(xchip.sel3)", "v(xchip.sink_on)", "v(xchip.sink_en)",
+           "v(force)", "v(relay)", "iforce", "isink_true"]
 EXPECTED_FRAMES = ["wrongkey", "cut", "good:0:1:1", "good:1:0:1", "good:2:0:1", "good:3:1:1", "exit"]
 
 
@@ -85,13 +89,17 @@ def judge(wave, frames, period):
     def selected(line, frame):
         return average(t, line, frame + 2 * period, frame + 8 * period) > high
 
-    # channel 0: ATEST follows VOUT from 0.5 us after the frame until just before the sink starts
+    # channel 0: the switch alone from the forced points, then ATEST follows VOUT from the relay's
+    # release until just before the sink starts
     checks["channel0_selected"] = selected(sel[0], good0)
-    follow_from, follow_to = good0 + 0.5e-6, good0 + SINK_CYCLES * period - 0.2e-6
+    step_on = edge_after(t, sink_on, high, good0)
+    windows0 = force_windows(wave, good0, step_on)
+    switch = calibrate(wave, windows0)[0]
+    figures["switch_kohm"] = switch / 1e3
+    follow_from, follow_to = windows0[-1][1] + RELEASE_SETTLE_S, good0 + SINK_CYCLES * period - 0.2e-6
     follow = average(t, atest, follow_from, follow_to) - average(t, vout, follow_from, follow_to)
     figures["atest_follow_mv"] = 1e3 * follow
     checks["atest_follows_vout"] = abs(follow) <= ATEST_FOLLOW_V
-    step_on = edge_after(t, sink_on, high, good0)
     step_off = edge_after(t, sink_on, high, step_on, rising=False)
     before = average(t, atest, step_on - 0.5e-6, step_on)
     droop = before - min(window(t, atest, step_on, step_off))
@@ -106,14 +114,24 @@ def judge(wave, frames, period):
     figures["vout_test_max_v"] = max(span)
     checks["vout_held_on_channels_1_2"] = low_band <= min(span) and max(span) <= high_band
 
-    # channel 3: the replica voltage step gives the sink current
+    # channel 3: the path from the forced points with the sink off, released ahead of the read
     checks["channel3_selected"] = selected(sel[3], good3)
     rep_on = edge_after(t, sink_on, high, good3)
     rep_off = edge_after(t, sink_on, high, rep_on, rising=False)
-    read_off = average(t, atest, rep_on - 1e-6, rep_on)
-    read_on = average(t, atest, rep_off - 0.5e-6, rep_off)
-    sink = SINK_RATIO * (read_off - read_on) / REPLICA_OHMS
+    path = calibrate(wave, force_windows(wave, good3, rep_on - 1e-6))[0]
+    resistor = path - switch
+    if resistor <= 0:
+        raise WaveformError(f"the switch ({switch:.4g} Ohm) is not less than the path ({path:.4g} Ohm)")
+    figures["replica_kohm"] = resistor / 1e3
+
+    # the replica's voltage step gives the sink current
+    sink = sink_read(wave, vin, path, resistor, rep_on, rep_off)[0]
+    true_sink = average(t, wave["isink_true"], rep_off - 0.5e-6, rep_off)
+    if true_sink <= 0:
+        raise WaveformError(f"true sink current of {true_sink:.4g} A: the sink is not on")
     figures["sink_read_ma"] = 1e3 * sink
+    figures["sink_true_ma"] = 1e3 * true_sink
+    figures["sink_error_pct"] = 100 * (sink - true_sink) / true_sink
     checks["sink_in_range"] = abs(sink - SINK_NOMINAL_A) <= SINK_BAND * SINK_NOMINAL_A
 
     # exit frame clears everything

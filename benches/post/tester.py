@@ -88,6 +88,27 @@ def calibrate(wave, windows):
     return ohms, volts, amps
 
 
+def sink_read(wave, vin, path, resistor, rise, fall):
+    """Sink current from the replica's step on ATEST between the sink's edges, with the step and
+    its slope at the end, from the calibrated path and resistor.
+
+    Current into ATEST changes with the step through the tester's own 10 MOhm and 10 pF, and that
+    current also crosses the replica resistor, so it is added back. The 10 pF term matters at the
+    slow corners, where the step is still moving at the end of its 4 us."""
+    t = wave["time"]
+    atest = wave["v(atest)"]
+    read_off = average(t, atest, rise - 1e-6, rise)
+    read_on = average(t, atest, fall - 0.5e-6, fall)
+    if abs(read_off - vin) > CHANNEL_BAND_V:
+        raise WaveformError(f"ATEST at {read_off:.4g} V with the sink off, not near VIN "
+                            f"({vin:.4g} V): channel 3 is not selected")
+    step = read_off - read_on
+    slope = (average(t, atest, fall - 0.1e-6, fall) - average(t, atest, fall - 0.5e-6, fall - 0.4e-6)) / 0.4e-6
+    pin_change = -step / TESTER_LOAD_OHMS + TESTER_LOAD_FARADS * slope
+    replica = step / resistor - pin_change * path / resistor
+    return SINK_RATIO * replica, step, slope
+
+
 def judge(wave, frames, period):
     t = wave["time"]
     select3, run3, run0 = frames
@@ -114,20 +135,8 @@ def judge(wave, frames, period):
     figures["replica_kohm"] = resistor / 1e3
 
     # sink read on channel 3, one step with the force released
-    # Current into ATEST changes with the step through the tester's own 10 MOhm and 10 pF, and that
-    # current also crosses the replica resistor, so it is added back. The 10 pF term matters at the
-    # slow corners, where the step is still moving at the end of its 4 us.
     rise, fall = run3 + half, run3 + 2 * half
-    read_off = average(t, atest, rise - 1e-6, rise)
-    read_on = average(t, atest, fall - 0.5e-6, fall)
-    if abs(read_off - vin) > CHANNEL_BAND_V:
-        raise WaveformError(f"ATEST at {read_off:.4g} V with the sink off, not near VIN "
-                            f"({vin:.4g} V): channel 3 is not selected")
-    step = read_off - read_on
-    slope = (average(t, atest, fall - 0.1e-6, fall) - average(t, atest, fall - 0.5e-6, fall - 0.4e-6)) / 0.4e-6
-    pin_change = -step / TESTER_LOAD_OHMS + TESTER_LOAD_FARADS * slope
-    replica = step / resistor - pin_change * path / resistor
-    sink = SINK_RATIO * replica
+    sink, step, slope = sink_read(wave, vin, path, resistor, rise, fall)
     figures["replica_step_mv"] = 1e3 * step
     figures["replica_slope_mv_per_us"] = 1e-3 * slope
     figures["sink_read_ma"] = 1e3 * sink
