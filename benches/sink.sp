@@ -15,13 +15,13 @@ vload lset 0 1
 xload vout 0 lset follow_load
 cext vout 0 10p
 
-* trtol, KLU, bypass and the 6 fF shunt of the clocked benches
+* trtol, KLU and bypass of the clocked benches
 .include clocked.inc
 
 .control
 set num_threads=1
 save i(vin) v(xchip.sink_on) v(xchip.sink_en) v(xchip.xtop.nb) v(xchip.xtop.vrep) v(vout)
-* 3 ns step ceiling, with the shunt of clocked.inc. Without it, 1.25 ns, or 2 ns under gear, gave
+* 3 ns step ceiling, with the controller's step aid. Without it, 1.25 ns, or 2 ns under gear, gave
 * a flip-flop a wrong value in runs of this deck at ff_hot
 tran 10n 14.2u 0 3n
 let isup = -i(vin)

@@ -28,7 +28,7 @@ vrelay relay 0 pwl(0 0 7.25u 0 7.27u 1 9.25u 1 9.27u 0 19.75u 0 19.77u 1 22.25u 
 srelay forced atest relay 0 tester_relay
 .model tester_relay sw vt=0.5 vh=0 ron=1 roff=1e12
 
-* trtol, KLU, bypass and the 6 fF shunt of the clocked benches
+* trtol, KLU and bypass of the clocked benches
 .include clocked.inc
 
 .control
@@ -40,7 +40,7 @@ save v(vin) v(vout) v(atest) v(force) v(relay) i(vforce) v(xchip.xtop.vrep) v(xc
 + @m.xchip.xtop.xsink.xm6.msky130_fd_pr__nfet_01v8[id] @m.xchip.xtop.xsink.xm7.msky130_fd_pr__nfet_01v8[id]
 + @m.xchip.xtop.xsink.xm8.msky130_fd_pr__nfet_01v8[id] @m.xchip.xtop.xsink.xm9.msky130_fd_pr__nfet_01v8[id]
 + @m.xchip.xtop.xsink.xmr.msky130_fd_pr__nfet_01v8[id]
-* 3 ns step ceiling, with the shunt of clocked.inc; 1 ns without it
+* 3 ns step ceiling, with the controller's step aid; 1 ns without it
 tran 10n 27.75u 0 3n
 
 * true sink current, the drain currents of the ten mirror slices
