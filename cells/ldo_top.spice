@@ -1,9 +1,9 @@
 * ldo_top: the analog blocks of tallrange-ldo and the controller's power-on reset
-.subckt ldo_top VIN VSS VOUT EN VREF1 VREF2 IBIAS ATEST SEL0 SEL1 SEL2 SEL3 SINK_ON SINK_EN RST_N
+.subckt ldo_top VIN VSS VOUT EN VREF1 VREF2 IBIAS ATEST SEL0 SEL1 SEL2 SEL3 SINK_ON SINK_EN RST_N VFBD VFB
 xea VIN VSS EN IBIAS VREF1 VFB VOUT VP PB NB NS SINK_EN ldo_ea
 xpa VIN VSS PB VFB VREF2 VP ldo_pa
 xbuf VIN VSS EN NB VP VG ldo_buf
-xpass VIN VSS VG VOUT VFB ldo_pass
+xpass VIN VSS VG VOUT VFBD ldo_pass
 xmux VIN VSS SEL0 SEL1 SEL2 SEL3 VOUT VG VFB VREP ATEST ldo_mux
 xsink VIN VSS NS SINK_ON VOUT VREP ldo_sink
 xpor VIN VSS EN RST_N ldo_por

@@ -40,9 +40,11 @@ gain, which carries PSR at 1 kHz and the DC accuracy.
 | `ldo_por` | `cells/ldo_por.spice` | Power-on reset: level detector, brownout path, delay timer and Schmitt trigger, joined with EN into the controller's reset RST_N |
 | `ldo_ctrl` | `rtl/ldo_ctrl.sv` | Test controller, synthesised to sky130_fd_sc_hd by `synth/ldo_ctrl.tcl` |
 
-`cells/ldo_top.spice` joins the six blocks and the reset, and `cells/ldo_chip.spice` adds the
-controller's gate netlist, which `make` builds from the RTL into `build/ctrl/`. Every bench
-instantiates `ldo_chip`.
+`cells/ldo_top.spice` joins the six blocks and the reset. It brings out the divider's tap (VFBD)
+and the amplifiers' and mux's input (VFB) as two ports. `cells/ldo_chip.spice` joins the two and
+adds the controller's gate netlist, which `make` builds from the RTL into `build/ctrl/`. Every
+bench instantiates `ldo_chip`, except the loop benches: their own short chip in
+`benches/loop_open.inc` leaves the feedback wire open for the two injections.
 
 The kit's cell netlists carry no junction areas, so `scripts/ctrl_netlist.py` writes its own copy
 of each cell that the controller uses, with as, ad, ps and pd on every device from its width, an
