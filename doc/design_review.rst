@@ -64,12 +64,12 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - A 500 kOhm res_high_po sits ahead of the VG and VFB gates in ``ldo_mux``.
      - ``mux_block`` prints the load the selected mux adds on VFB at 2 MHz. The system bench
        holds VOUT within 3 % while channels 1 and 2 are selected and at each change. The
-       loop_channel1 and loop_channel2 benches start the controller in test mode on that channel
-       from generated nodesets. Rows pm_channel1 and pm_channel2 at 0.1 mA and 100 pF gave 53.5
-       and 53.6 degrees at tt, 55.0 and 55.2 at ss_cold and 53.1 and 53.1 at ss_hot
+       loop_channel bench starts the controller in test mode on the channel that its row names
+       (1 or 2), from generated nodesets. Rows pm_channel1 and pm_channel2 at 0.1 mA and 100 pF
+       gave 53.5 and 53.6 degrees at tt, 55.0 and 55.2 at ss_cold and 53.1 and 53.1 at ss_hot
        (``signoff sim``, extracted core, CE at 11 units). With CE at 9 units they gave 49.4 to
        52.2 degrees over the four corners (CI runs of commits c8d6e29 and ad5ab2c). In the latter
-       signoff notes that both channel benches reached their operating point through ngspice's
+       signoff notes that both channel runs reached their operating point through ngspice's
        transient fallback; each run prints channel_sel_v, which was VIN at every corner, so the
        controller sat in test mode on its channel.
    * - DR6

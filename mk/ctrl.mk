@@ -7,7 +7,7 @@ CTRL_INSTANCE := xchip.xctrl
 
 .PHONY: ctrl-netlist logic ctrl-smoke flow
 
-CTRL_CHANNELS := $(CTRL_BUILD)/ldo_ctrl_channel1.nodeset $(CTRL_BUILD)/ldo_ctrl_channel2.nodeset
+CTRL_CHANNELS := $(CTRL_BUILD)/ldo_ctrl_channel.nodeset
 
 ctrl-netlist: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic $(CTRL_CHANNELS)
 
@@ -22,7 +22,7 @@ $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/
 	python3 scripts/ctrl_netlist.py $(CTRL_BUILD)/ldo_ctrl.json -o $(CTRL_BUILD)/ldo_ctrl.spice \
 		--cells $(CTRL_CELLS) --nodeset $(CTRL_BUILD)/ldo_ctrl_reset.nodeset --instance $(CTRL_INSTANCE) \
 		--test-state-ic $(CTRL_BUILD)/ldo_ctrl_test_state.ic \
-		--channel-nodeset 1 $(CTRL_BUILD)/ldo_ctrl_channel1.nodeset --channel-nodeset 2 $(CTRL_BUILD)/ldo_ctrl_channel2.nodeset
+		--channel-nodeset $(CTRL_CHANNELS)
 
 logic:
 	@command -v iverilog >/dev/null 2>&1 || { echo "logic: iverilog not found" >&2; exit 1; }

@@ -34,6 +34,8 @@ TEST_NODES = {cell: {node: 1.0 - level for node, level in nodes.items()}
 TEST_Q = {cell: 1.0 - level for cell, level in RESET_Q.items()}
 # the reset synchroniser's two stages, high once the reset is released
 RESET_RELEASED = {"reset_sync0", "reset_n"}
+# the deck's parameter that picks the SEL line held high by the channel nodesets
+CHANNEL_PARAMETER = "channel"
 SEQUENTIAL = re.compile(r"__(df|dl[xr]|dlclkp|sdf|edf)")
 
 # junction estimate, as in the analog blocks: one contacted diffusion 0.29 um long a side
@@ -333,13 +335,20 @@ class Netlist:
         """.ic lines that put every flip-flop in the test-mode state, Q high."""
         return self._state_lines(".ic", "test-mode", path, vdd, lambda q: True)
 
-    def held_state_nodesets(self, path, vdd, high_nets):
-        """.nodeset lines with the flip-flops on the named Q nets high and the rest in reset."""
+    def channel_nodesets(self, path, vdd, selects, high_nets, parameter):
+        """.nodeset lines with each flip-flop of selects high when the deck's parameter equals its
+        channel, the flip-flops on high_nets high, and the rest in reset."""
         flop_nets = {pins["Q"] for _, kind, _, pins in self.instances if kind in RESET_NODES}
-        missing = sorted(set(high_nets) - flop_nets)
+        missing = sorted((set(selects) | set(high_nets)) - flop_nets)
         if missing:
             raise NetlistError(f"no flip-flop drives {', '.join(missing)}")
-        return self._state_lines(".nodeset", "reset", path, vdd, lambda q: q in high_nets)
+
+        def state(q):
+            if q in selects:
+                return f"{parameter} == {selects[q]}"
+            return q in high_nets
+
+        return self._state_lines(".nodeset", "reset", path, vdd, state)
 
     def _state_lines(self, card, state, path, vdd, is_high):
         prefix = f"{path}." if path else ""
@@ -348,17 +357,27 @@ class Netlist:
         for instance, kind, _, pins in self.instances:
             if kind in RESET_NODES:
                 high = is_high(pins["Q"])
-                nodes = TEST_NODES[kind] if high else RESET_NODES[kind]
-                levels = [(f"{instance}.{node}", level) for node, level in nodes.items()]
+                levels = [(f"{instance}.{node}", TEST_NODES[kind][node], level)
+                          for node, level in RESET_NODES[kind].items()]
                 if pins["Q"].lower() not in ports and pins["Q"] not in RAILS:
-                    levels.append((pins["Q"], TEST_Q[kind] if high else RESET_Q[kind]))
+                    levels.append((pins["Q"], TEST_Q[kind], RESET_Q[kind]))
                 lines.append(f"{card} " + " ".join(
-                    f"v({prefix}{node})={level * vdd:g}" for node, level in levels))
+                    f"v({prefix}{node})={state_level(high, test, reset, vdd)}"
+                    for node, test, reset in levels))
             elif SEQUENTIAL.search(kind):
                 raise NetlistError(f"no {state} state is known for {instance} ({kind})")
         if not lines:
             raise NetlistError("the netlist holds no flip-flop to seed")
         return lines
+
+
+def state_level(high, test, reset, vdd):
+    """A node's level in volts, or an expression that picks it when high is a condition."""
+    if high is True:
+        return f"{test * vdd:g}"
+    if high is False:
+        return f"{reset * vdd:g}"
+    return f"{{{high} ? {test * vdd:g} : {reset * vdd:g}}}"
 
 
 def write_seed_file(path, source, lines, about):
@@ -380,10 +399,10 @@ def main(argv=None):
     parser.add_argument("--hold-buffer", help="cell to place ahead of every flip-flop's D input")
     parser.add_argument("--test-state-ic",
                         help="also write .ic lines that start every flip-flop in test mode (Q high)")
-    parser.add_argument("--channel-nodeset", nargs=2, action="append", default=[],
-                        metavar=("CHANNEL", "FILE"),
-                        help="also write .nodeset lines for test mode with this SEL line high and "
-                             "the sink stopped")
+    parser.add_argument("--channel-nodeset", metavar="FILE",
+                        help="also write .nodeset lines for test mode with the sink stopped and "
+                             f"the SEL line high that the deck's parameter {CHANNEL_PARAMETER} "
+                             "names (0 to 3)")
     parser.add_argument("--test-state-vdd", type=float, default=1.0,
                         help="VPWR level for the test-state .ic lines, the power-up ramp's start (V)")
     args = parser.parse_args(argv)
@@ -398,12 +417,11 @@ def main(argv=None):
         nodesets = None
         if args.nodeset:
             nodesets = netlist.reset_nodesets(args.instance, args.vdd)
-        channels = []
-        for channel, path in args.channel_nodeset:
-            if channel not in {"0", "1", "2", "3"}:
-                raise NetlistError(f"channel {channel!r} is not 0 to 3")
-            held = {f"sel{channel}", "sink_en"} | RESET_RELEASED
-            channels.append((channel, path, netlist.held_state_nodesets(args.instance, args.vdd, held)))
+        channels = None
+        if args.channel_nodeset:
+            selects = {f"sel{channel}": channel for channel in range(4)}
+            channels = netlist.channel_nodesets(args.instance, args.vdd, selects,
+                                                {"sink_en"} | RESET_RELEASED, CHANNEL_PARAMETER)
         test_state = None
         if args.test_state_ic:
             test_state = netlist.test_state_ic(args.instance, args.test_state_vdd)
@@ -417,10 +435,10 @@ def main(argv=None):
     if nodesets is not None:
         write_seed_file(args.nodeset, args.json, nodesets,
                         f"Reset state of every flip-flop of {args.top} at {where}, VPWR {args.vdd:g} V")
-    for channel, path, lines in channels:
-        write_seed_file(path, args.json, lines,
-                        f"Test mode on channel {channel}, sink stopped, of {args.top} at {where}, "
-                        f"VPWR {args.vdd:g} V")
+    if channels is not None:
+        write_seed_file(args.channel_nodeset, args.json, channels,
+                        f"Test mode on the channel that the parameter {CHANNEL_PARAMETER} names, "
+                        f"sink stopped, of {args.top} at {where}, VPWR {args.vdd:g} V")
     if test_state is not None:
         write_seed_file(args.test_state_ic, args.json, test_state,
                         f"Test-mode state (Q high) of every flip-flop of {args.top} at {where}, "

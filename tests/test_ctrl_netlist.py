@@ -298,41 +298,86 @@ def test_hold_buffer_on_flop_without_d_fails():
         ctrl_netlist.add_hold_buffers(design["modules"]["tiny"], "sky130_fd_sc_hd__inv_1")
 
 
-def test_held_state_nodesets(cells):
+def test_channel_nodesets(cells):
     design = tiny_design()
     netlist = ctrl_netlist.Netlist(design["modules"]["tiny"], ctrl_netlist.read_cell_pins(cells),
                                    "tiny")
-    # state held high, y0 left in reset
-    assert netlist.held_state_nodesets("xchip.xctrl", 1.8, {"state"}) == [
-        ".nodeset v(xchip.xctrl.xy_0__reg.a_1108_47#)=0 v(xchip.xctrl.xy_0__reg.a_1283_21#)=1.8",
-        ".nodeset v(xchip.xctrl.xstate_reg.a_1108_47#)=1.8 v(xchip.xctrl.xstate_reg.a_1283_21#)=0 "
-        "v(xchip.xctrl.state)=1.8",
+    # y0 high on channel 0 and state on channel 1, each latch node picked by the parameter
+    assert netlist.channel_nodesets("xchip.xctrl", 1.8, {"y0": 0, "state": 1}, set(),
+                                    "channel") == [
+        ".nodeset v(xchip.xctrl.xy_0__reg.a_1108_47#)={channel == 0 ? 1.8 : 0} "
+        "v(xchip.xctrl.xy_0__reg.a_1283_21#)={channel == 0 ? 0 : 1.8}",
+        ".nodeset v(xchip.xctrl.xstate_reg.a_1108_47#)={channel == 1 ? 1.8 : 0} "
+        "v(xchip.xctrl.xstate_reg.a_1283_21#)={channel == 1 ? 0 : 1.8} "
+        "v(xchip.xctrl.state)={channel == 1 ? 1.8 : 0}",
     ]
-    assert netlist.held_state_nodesets("xchip.xctrl", 1.8, {"y0"})[0] == (
-        ".nodeset v(xchip.xctrl.xy_0__reg.a_1108_47#)=1.8 v(xchip.xctrl.xy_0__reg.a_1283_21#)=0")
+
+    # state held high on every channel, y0 high on channel 2 alone
+    assert netlist.channel_nodesets("xchip.xctrl", 1.6, {"y0": 2}, {"state"}, "mode") == [
+        ".nodeset v(xchip.xctrl.xy_0__reg.a_1108_47#)={mode == 2 ? 1.6 : 0} "
+        "v(xchip.xctrl.xy_0__reg.a_1283_21#)={mode == 2 ? 0 : 1.6}",
+        ".nodeset v(xchip.xctrl.xstate_reg.a_1108_47#)=1.6 v(xchip.xctrl.xstate_reg.a_1283_21#)=0 "
+        "v(xchip.xctrl.state)=1.6",
+    ]
 
 
-def test_held_state_of_unknown_net_fails(cells):
+@pytest.mark.parametrize("selects, held", [({"state": 1, "sel5": 2}, set()),
+                                           ({"state": 1}, {"sel5"})])
+def test_channel_nodesets_of_unknown_net_fails(cells, selects, held):
     design = tiny_design()
     netlist = ctrl_netlist.Netlist(design["modules"]["tiny"], ctrl_netlist.read_cell_pins(cells),
                                    "tiny")
     with pytest.raises(ctrl_netlist.NetlistError, match="no flip-flop drives sel5"):
-        netlist.held_state_nodesets("xchip.xctrl", 1.8, {"state", "sel5"})
+        netlist.channel_nodesets("xchip.xctrl", 1.8, selects, held, "channel")
 
 
-@pytest.mark.parametrize("channel", ["4", "x"])
-def test_bad_channel_fails(tmp_path, cells, capsys, channel):
-    source = write_json(tmp_path, tiny_design())
+def channel_design():
+    """The tiny design with flops on sel0..3 (ports), sink_en (port), reset_sync0 and reset_n."""
+    design = tiny_design()
+    module = design["modules"]["tiny"]
+    flops = {"sel0": 20, "sel1": 21, "sel2": 22, "sel3": 23, "sink_en": 24,
+             "reset_sync0": 25, "reset_n": 26}
+    for net, bit in flops.items():
+        module["cells"][f"{net}_reg"] = {
+            "type": "sky130_fd_sc_hd__dfrtp_1",
+            "connections": {"CLK": [2], "D": [3], "RESET_B": [7], "Q": [bit]},
+        }
+        if net.startswith("sel") or net == "sink_en":
+            module["ports"][net] = {"direction": "output", "bits": [bit]}
+        else:
+            module["netnames"][net] = {"hide_name": 0, "bits": [bit]}
+    return design
+
+
+def test_channel_nodeset_file(tmp_path, cells):
+    source = write_json(tmp_path, channel_design())
+    nodeset = tmp_path / "channel.nodeset"
     assert ctrl_netlist.main([str(source), "-o", str(tmp_path / "tiny.spice"), "--top", "tiny",
-                              "--cells", str(cells),
-                              "--channel-nodeset", channel, str(tmp_path / "c.nodeset")]) == 1
-    assert "is not 0 to 3" in capsys.readouterr().err
-    assert not (tmp_path / "c.nodeset").exists()
+                              "--cells", str(cells), "--channel-nodeset", str(nodeset)]) == 0
+
+    text = nodeset.read_text().splitlines()
+    assert text[1] == ("* Test mode on the channel that the parameter channel names, sink stopped, "
+                       "of tiny at xchip.xctrl, VPWR 1.8 V")
+    lines = {line.split(".")[3]: line for line in text if line.startswith(".nodeset")}
+    assert lines["xsel2_reg"] == (
+        ".nodeset v(xchip.xctrl.xsel2_reg.a_1108_47#)={channel == 2 ? 1.8 : 0} "
+        "v(xchip.xctrl.xsel2_reg.a_1283_21#)={channel == 2 ? 0 : 1.8}")
+    assert "{channel == 0 ?" in lines["xsel0_reg"]
+    assert "{channel == 3 ?" in lines["xsel3_reg"]
+    # the sink stopped and the reset released on every channel, the rest in reset
+    assert lines["xsink_en_reg"] == (
+        ".nodeset v(xchip.xctrl.xsink_en_reg.a_1108_47#)=1.8 "
+        "v(xchip.xctrl.xsink_en_reg.a_1283_21#)=0")
+    assert lines["xreset_n_reg"].endswith("v(xchip.xctrl.reset_n)=1.8")
+    assert lines["xreset_sync0_reg"].endswith("v(xchip.xctrl.reset_sync0)=1.8")
+    assert lines["xstate_reg"].endswith("v(xchip.xctrl.state)=0")
 
 
 def test_channel_of_design_without_its_flops_fails(tmp_path, cells, capsys):
     source = write_json(tmp_path, tiny_design())
     assert ctrl_netlist.main([str(source), "-o", str(tmp_path / "tiny.spice"), "--top", "tiny",
                               "--cells", str(cells),
-                              "--channel-nodeset", "1", str(tmp_path / "c.nodeset")]) == 1
-    assert "no flip-flop drives" in capsys.readouterr().err
+                              "--channel-nodeset", str(tmp_path / "c.nodeset")]) == 1
+    assert "no flip-flop drives reset_n, reset_sync0, sel0, sel1, sel2, sel3, sink_en" in (
+        capsys.readouterr().err)
+    assert not (tmp_path / "c.nodeset").exists()

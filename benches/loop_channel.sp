@@ -1,6 +1,6 @@
-* loop_channel2: loop gain by two injections at VFB with mux channel 2 on ATEST, at {iload} and {cload}
+* loop_channel: loop gain by two injections at VFB with mux channel {channel} on ATEST, at {iload} and {cload}
 .include loop_open.inc
-.include ../build/ctrl/ldo_ctrl_channel2.nodeset
+.include ../build/ctrl/ldo_ctrl_channel.nodeset
 .include pins.inc
 .include idle.inc
 
@@ -22,15 +22,19 @@ iinj 0 vfbd dc 0 ac 0
 * without it). The check above the AC runs makes sure that the state held.
 .options gminsteps=0 srcsteps=0 klu
 
+* the channel, for the checks of the operating point
+.csparam channel = {channel}
+
 .control
 set num_threads=1
 op
-let selected = v(xchip.sel2)
-let others = abs(v(xchip.sel0)) + abs(v(xchip.sel1)) + abs(v(xchip.sel3)) + abs(v(xchip.sink_on))
+let selected = v(xchip.sel0)*(channel eq 0) + v(xchip.sel1)*(channel eq 1) + v(xchip.sel2)*(channel eq 2) + v(xchip.sel3)*(channel eq 3)
+let sel_sum = abs(v(xchip.sel0)) + abs(v(xchip.sel1)) + abs(v(xchip.sel2)) + abs(v(xchip.sel3))
+let others = sel_sum - abs(selected) + abs(v(xchip.sink_on))
 echo "channel_sel_v = $&selected"
 echo "channel_others_v = $&others"
 if selected < 0.8*v(vin) or others > 0.2
-  echo "error: the controller's operating point is not test mode on channel 2"
+  echo "error: the controller's operating point is not test mode on channel $&channel"
 else
 
 * voltage injection

@@ -1,54 +1,0 @@
-* loop_channel1: loop gain by two injections at VFB with mux channel 1 on ATEST, at {iload} and {cload}
-.include loop_open.inc
-.include ../build/ctrl/ldo_ctrl_channel1.nodeset
-.include pins.inc
-.include idle.inc
-
-vin vin 0 {vdd}
-ven en_src 0 {vdd}
-ren en_src en 1k
-
-xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest vfba vfbd ldo_chip_open
-iload vout 0 {iload}
-cext vout 0 {cload-10p}
-
-* injection at the opened VFB wire
-vinj vfba vfbd dc 0 ac 0
-iinj 0 vfbd dc 0 ac 0
-
-* Without stepping the operating point starts from the nodesets. Gmin stepping drops them and
-* settles in the reset state. On ff_hot Newton alone does not converge and ngspice falls back to
-* its transient operating point, which keeps the state and finishes in seconds with KLU (minutes
-* without it). The check above the AC runs makes sure that the state held.
-.options gminsteps=0 srcsteps=0 klu
-
-.control
-set num_threads=1
-op
-let selected = v(xchip.sel1)
-let others = abs(v(xchip.sel0)) + abs(v(xchip.sel2)) + abs(v(xchip.sel3)) + abs(v(xchip.sink_on))
-echo "channel_sel_v = $&selected"
-echo "channel_others_v = $&others"
-if selected < 0.8*v(vin) or others > 0.2
-  echo "error: the controller's operating point is not test mode on channel 1"
-else
-
-* voltage injection
-alter vinj acmag=1
-ac dec 40 1k 1g
-let tv = -v(vfbd)/v(vfba)
-
-* current injection
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 40 1k 1g
-let ia = -i(vinj)
-let ti = (1 - ia)/ia
-let tv = ac1.tv
-
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt tv ti
-end
-.endc
-.end
