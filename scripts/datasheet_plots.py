@@ -81,9 +81,10 @@ def droop_curve(path, step_start):
 
 def startup_curve(path):
     wave = read_wrdata(path, ["time", "v(en)", "v(vout)"])
-    t_on, final = startup.startup_time(wave["time"], wave["v(en)"], wave["v(vout)"])
+    _, final, peak = startup.levels(wave["time"], wave["v(en)"], wave["v(vout)"])
+    t_on = startup.startup_time(wave["time"], wave["v(en)"], wave["v(vout)"])
     return {"time": wave["time"], "en": wave["v(en)"], "vout": wave["v(vout)"], "t_on": t_on, "final": final,
-            "peak": max(wave["v(vout)"])}
+            "peak": peak}
 
 
 # plots

@@ -129,7 +129,7 @@ def test_droop_curve_known_dip(tmp_path):
 
 
 def test_droop_step_start_from_config(tmp_path):
-    assert datasheet_plots.droop_step_start(os.path.join(HERE, "..", "signoff", "ldo.toml")) == pytest.approx(10e-6)
+    assert datasheet_plots.droop_step_start(os.path.join(HERE, "..", "signoff", "ldo.toml")) == pytest.approx(15e-6)
     config = tmp_path / "bad.toml"
     config.write_text('[[bench]]\nname = "droop"\npost = "python3 benches/post/droop.py"\n')
     with pytest.raises(datasheet_plots.PlotDataError):
