@@ -23,8 +23,8 @@ XMPBOFF PB EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58
 XMT tail PB VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 
 * input pair, two halves a side for a common-centroid quad
-* 80 um2 a side gives an offset of 1.5 mV sigma (4.6 mV at 3 sigma, 11 mV at VOUT) and low
-* flicker noise
+* 80 um2 a side gives an offset of 1.4 mV sigma, 4.2 mV at 3 sigma and 10 mV at VOUT (block bench
+* ea_offset, 100 mismatch samples at tt), and low flicker noise
 XM1A d1 VREF1 tail VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
 XM1B d1 VREF1 tail VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
 XM2A VE VFB tail VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=20.58 ps=20.58

@@ -8,8 +8,9 @@
 XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=232 as=232 pd=846 ps=846
 
 * divider, 12 unit resistors of 1 kOhm
-* 7 over 5 sets VOUT = 1.2 V from VFB = 0.5 V and bleeds 86 uA (ss_hot, high resistance) to 119 uA
-* (low resistance at -40 C), so the pass device carries at least 0.186 mA at the 0.1 mA load
+* 7 over 5 sets VOUT = 1.2 V from VFB = 0.5 V and bleeds 86 uA (ss_hot) to 119 uA (low resistance
+* at -40 C), block bench divider_op at the four corners and the crossings, so the pass device
+* carries at least 0.186 mA at the 0.1 mA load
 XRT1 VOUT t1 VSS sky130_fd_pr__res_high_po w=2 l=4.92
 XRT2 t1 t2 VSS sky130_fd_pr__res_high_po w=2 l=4.92
 XRT3 t2 t3 VSS sky130_fd_pr__res_high_po w=2 l=4.92
