@@ -322,3 +322,28 @@ Cause: the 1 fF estimates leave charges on the flip-flops' nodes below the
 simulator's charge tolerance, so its step control cannot see a latch settle in its other state,
 and only a 1 ns ceiling or more capacitance kept the logic right. The shunt is the cheaper of the
 two, and it is named as an estimate.
+
+VOUT overshot to 1.64 V at every enable
+---------------------------------------
+
+The startup bench at tt, 0.1 and 10 mA, 20 and 100 pF, gave a VOUT peak of 1.632 to 1.636 V
+about half a microsecond after EN rose (``signoff sim`` of the startup bench on the tree of commit
+de27db6, core extracted). While VFB is below VREF1 the first stage pours its whole tail into CE,
+VE winds up, and the common-source stage, whose current has no limit, holds VP low against the
+parallel amplifier until VE winds back. The old start-up row could not see it, since it took the
+3 % band around the run's own final value.
+
+Fix: ``ldo_softstart`` ramps the reference that both input pairs see from 0 to 0.5 V in about
+3 us, released by EN and by the reset's level detector, so VFB tracks the reference and VE never
+leaves its balance. Two tries on the way, in scratch copies of that tree with the core extracted:
+
+1. A ramp pfet of 1/2 (twice today's current) gave 1.234 V at ff_hot: the ramp was faster than
+   the slow path could follow and VE ran ahead. 1/4 gave 1.208 to 1.211 V at the four corners.
+2. Without capacitors on REF1 and REF2 the followers, which only pull up, left the two nodes
+   floating until the ramp reached them. On a 1 us VIN ramp with EN tied to VIN at ff_hot the
+   error amplifier's tail pulled REF1 up to about 0.5 V through the pair's gate capacitance
+   before the soft start released, and VOUT reached 1.48 V. One MIM unit on each node holds
+   them at ground until the ramp takes them.
+
+The row startup_overshoot bounds the peak at 1.26 V after an EN edge and after 1 and 10 us VIN
+ramps, and the fault soft_start_bypassed puts the pins back on the pairs.

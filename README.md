@@ -13,6 +13,14 @@ amplifier's alone, so the model's crossover stays between 1.15 and 1.58 MHz from
 pole moves by a decade. Below a few hundred kHz the two-stage error amplifier takes over and multiplies the loop
 gain, which carries PSR at 1 kHz and the DC accuracy.
 
+Both input pairs see their references through the soft start. While EN is low, or VIN is under
+the reset's level, REF1 and REF2 are held at ground; once both are high the two references rise
+from 0 to 0.5 V in about 3 us, so VFB follows them and the first stage never winds VE up. With the
+pins straight on the pairs VOUT overshot to 1.63 V at every enable. The row startup_overshoot
+holds the peak under 1.26 V after an EN edge and after 1 and 10 us VIN ramps with EN tied to VIN.
+Once the ramp has ended the followers are closed switches carrying no DC current, and the soft
+start draws no quiescent current.
+
 ```
  VREF1 ──►┌────────┐ VE ┌────┐           ┌───────┐ VG ┌────────────┐
           │ EA     ├───►│ CS ├──┐  VP     │ BUF   ├───►│ PASS pfet  ├──┬──► VOUT
@@ -37,10 +45,11 @@ gain, which carries PSR at 1 kHz and the DC accuracy.
 | `ldo_pass` | `cells/ldo_pass.spice` | pfet_01v8 pass device 800/0.15, res_high_po divider of 12 x 1 kOhm, 10 pF cap_mim_m3_1 load |
 | `ldo_mux` | `cells/ldo_mux.spice` | Four lvt transmission gates, 500 kOhm res_high_po ahead of the VG and VFB gates |
 | `ldo_sink` | `cells/ldo_sink.spice` | 5 mA nfet_01v8 mirror on NS, switched in the source path through an RC, and a 1:500 replica into a 40 kOhm res_high_po |
-| `ldo_por` | `cells/ldo_por.spice` | Power-on reset: level detector, brownout path, delay timer and Schmitt trigger, joined with EN into the controller's reset RST_N |
+| `ldo_softstart` | `cells/ldo_softstart.spice` | Soft start: a ramp from the PB bias line onto one MIM unit, released by EN and the reset's level, and two lvt nfet followers from the VREF1 and VREF2 pins to the references REF1 and REF2 that the input pairs see |
+| `ldo_por` | `cells/ldo_por.spice` | Power-on reset: level detector, brownout path, delay timer and Schmitt trigger, joined with EN into the controller's reset RST_N; its level (VIN_OK) also releases the soft start |
 | `ldo_ctrl` | `rtl/ldo_ctrl.sv` | Test controller, synthesised to sky130_fd_sc_hd by `synth/ldo_ctrl.tcl` |
 
-`cells/ldo_top.spice` joins the six blocks and the reset. It brings out the divider's tap (VFBD)
+`cells/ldo_top.spice` joins the seven blocks and the reset. It brings out the divider's tap (VFBD)
 and the amplifiers' and mux's input (VFB) as two ports. `cells/ldo_chip.spice` joins the two and
 adds the controller's gate netlist, which `make` builds from the RTL into `build/ctrl/`. Every
 bench instantiates `ldo_chip`, except the loop benches: their own short chip in
