@@ -6,9 +6,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Only the zeros that the checks need: thirty-six ahead of the first frame, so that VOUT has settled
-# from the soft start on every corner before the half microsecond ahead of its start bit that the judge
-# reads, eight ahead of each later frame, sixteen after the frame for channel 0 (the sink's first
+# Only the zeros that the checks need: thirty-six ahead of the first frame, so that VOUT has come up
+# through the soft start to within 6 mV of 1.2 V on every corner before the half microsecond ahead of
+# its start bit that the judge reads, eight ahead of each later frame, sixteen after the frame for channel 0 (the sink's first
 # step, ended by the next frame), twenty-four after channel 3 (a whole sink step for the replica
 # read) and six after the exit frame. The forced points that calibrate the sink read sit between the
 # frames for channels 0 and 3 and their first sink steps, so they need no zeros of their own.

@@ -10,8 +10,9 @@ XHP1 hold EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XHP2 hold VIN_OK VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
 
 * ramp
-* 1/64 of the PB diode's W/L onto one MIM unit. REF then rises from 0 to 0.5 V in about 3 us
-* and VOUT peaks 10 mV over 1.2 V. Twice this current let VE run ahead and VOUT reach 1.234 V
+* 1/64 of the PB diode's W/L onto one MIM unit. The ramp takes about 4 us to reach the followers'
+* threshold, then REF rises from 0 to 0.5 V in about 4 us and VOUT peaks 10 mV over 1.2 V
+* (startup bench, tt and ss_hot, 10 mA, 100 pF). Twice this current let VE run ahead and VOUT reach 1.234 V
 * on ff_hot. Once the ramp reaches VIN the pfet carries no current.
 XMR ramp PB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCR ramp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -14,8 +14,8 @@ pole moves by a decade. Below a few hundred kHz the two-stage error amplifier ta
 gain, which carries PSR at 1 kHz and the DC accuracy.
 
 Both input pairs see their references through the soft start. While EN is low, or VIN is under
-the reset's level, REF1 and REF2 are held at ground; once both are high the two references rise
-from 0 to 0.5 V in about 3 us, so VFB follows them and the first stage never winds VE up. With the
+the reset's level, REF1 and REF2 are held at ground; once both are high a ramp climbs for about 4 us to
+the followers' threshold and the two references then rise from 0 to 0.5 V in about 4 us, so VFB follows them and the first stage never winds VE up. With the
 pins straight on the pairs VOUT overshot to 1.63 V at every enable. The row startup_overshoot
 holds the peak under 1.26 V after an EN edge and after 1 and 10 us VIN ramps with EN tied to VIN.
 Once the ramp has ended the followers are closed switches carrying no DC current, and the soft

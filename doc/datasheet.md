@@ -43,12 +43,13 @@ the slow path must absorb.
 
 ## Normal operation
 
-Pull EN high once VIN, the references and IBIAS are present. VOUT is within 3 % of its final value
-1.00 to 1.63 us after EN (startup bench, CI run of commit c8d6e29, four corners, core
-extracted). The loop has no soft start. At tt with
-10 mA and 100 pF, VOUT overshoots to about 1.58 V for roughly half a microsecond before it settles,
-and to 1.42 V at ss_hot (`make datasheet-plots` at commit 9986fd0, core extracted). A load that cannot take 1.6 V for that time needs EN raised before the
-load is connected.
+Pull EN high once VIN, the references and IBIAS are present, or tie EN to VIN. A soft start
+holds the references that both amplifiers see at ground until EN is high and VIN has passed the
+power-on reset's level (about 1.3 to 1.5 V), then ramps them to VREF1 and VREF2. VOUT starts to
+rise about 4 us after EN and is within 3 % of 1.2 V 7.4 us after EN at tt and 8.6 us at ss_hot,
+with a peak of 1.209 and 1.208 V (10 mA, 100 pF, `make datasheet-plots` on commit 636ca3c, core
+extracted). The row startup_overshoot holds the peak under 1.26 V after an EN edge and after 1
+and 10 us VIN ramps with EN tied to VIN, at every load, capacitance and corner (table below).
 
 Keep TCLK and TDI low in normal use. The controller then stays out of test mode, and its reset is
 held by a power-on reset until VIN has passed about 1.3 to 1.5 V and by EN afterwards.
@@ -103,7 +104,7 @@ are printed and gate nothing.
 
 ## Curves
 
-The curves below were made on commit 226fe14, with the core extracted, by the command named
+The curves below were made on commit 636ca3c, with the core extracted, by the command named
 under each.
 
 PSR against frequency at 10 mA on ss_hot, the worst corner for PSR, from the whole chip's AC run
@@ -124,7 +125,9 @@ Start-up from EN at 10 mA and 100 pF, tt and ss_hot (`make datasheet-plots`):
 
 ![Start-up](startup.png)
 
-Output noise density at 10 mA on ss_hot, model and noise bench (`make model-plots`):
+Output noise density at 10 mA on ss_hot, the model's curves alone, total and by block (`make
+model-plots`). The model integrates 46.6 uVrms from 10 Hz to 100 kHz, and the noise bench in
+the same run, whose figure the noise row judges, gives 46.3 uVrms:
 
 ![Output noise at ss_hot](model_noise_ss_hot.png)
 
@@ -194,15 +197,17 @@ at 100 kHz is compared with the chip's own AC run (row model_psr).
 
 ## Known limitations
 
-- Start-up has no soft start, so VOUT overshoots for about half a microsecond after EN (see
-  Normal operation).
 - The power-on reset misses short VIN dips to 1.2 V: 1 us dips at tt, ss_cold and ss_hot and
   3 us dips at ss_hot, with 1 us edges. Dips to 0.3 and 0.8 V of 1 and 3 us, and the 10 us dip
   to 0.8 V, are caught at the four corners (signoff sim of por_block, schematic, on the reset of
   commit f378122). In the design review's runs a flip-flop of the controller kept its state
   through 10 us at 0 V, so a missed dip should leave test mode off in normal use.
-- The undershoot stretch row is not met at ss_hot: about 48 mV against 40 mV.
+- The undershoot stretch row (40 mV) is not met at ss_hot (47.0 and 48.2 mV at 20 and 100 pF)
+  and ff_hot (40.4 and 41.5 mV), nor at the crossings ff at 1.6 V and 85 C (42.8 mV) and ss at
+  1.6 V and 85 C with low R and C (42.3 mV) (`signoff sim` of the droop bench and `make
+  crossings` on commit dd47871, core extracted). The binding row of 80 mV holds everywhere.
 - The controller's gates are simulated with estimated wire and junction loads, not an
-  extraction. The system and sink benches add a 6 fF shunt on every node, an estimate beyond
-  those loads, so that a 3 ns step ceiling keeps the controller's logic right, and so does the
-  production test. The whole-circuit run is still the longest in CI.
+  extraction. Its netlist carries in addition a step aid of 6 fF on each of its nets, a
+  numerical aid and not an estimate of wiring, so that the clocked benches keep the controller's
+  logic right at a 3 ns step ceiling. The analog blocks carry none. The whole-circuit run is
+  still the longest in CI.
