@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 and the plan. Each finding below came with a concrete failing case. The table gives the fix that
 went into the plan and the bench or run that covers it, with its result so far. A second reading
 of the plan against the specification added the cases R10 and R11, and a review of the first cut
-with an operating-point audit of every core device added DR10 to DR13.
+with an operating-point audit of every core device added DR10 to DR13. A third review, of the
+signed-off design, added DR14 to DR19, and a review of the plan beyond the specification added
+B1, which the soft start answers; both have their own table below.
 
 Results name the run that made them. "Schematic" means the transistor netlists of the blocks with
 junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signoff run`` on
@@ -102,7 +104,8 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
        changes were KLU and noopiter on the operating points, step ceilings that follow the
        analog transients, a system bench trimmed to 38 us, and in the system and sink benches a
        6 fF shunt on every node with a 3 ns step ceiling in place of 1 ns, the shunt named in the
-       README as an estimate. signoff starts the system bench 4 to 6 minutes in, and its corners
+       README as an estimate (since moved onto the controller's nets alone and called a numerical
+       aid, DR18). signoff starts the system bench 4 to 6 minutes in, and its corners
        take 588 to 828 s. The design failure note on CI time gives each attempt, and the README
        records each configuration's time.
    * - R10
@@ -160,6 +163,136 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - None needed now. PSR there was 34.2 dB at 100 kHz on the schematic.
      - The psr bench at that crossing with the core extracted (``make crossings``): 64.4 dB at
        1 kHz and 32.8 dB at 100 kHz.
+
+Third review and the soft start
+-------------------------------
+
+The third review read the signed-off design as a designer would and ran single benches; the
+review of the plan beyond the specification ran nothing. Runs here are ``signoff sim`` on
+``signoff/ldo.toml`` with the core extracted, on the tree of commit dd47871 unless a row says
+otherwise (commits 7b99c78 and dd47871 hold the same circuit and benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result so far
+   * - DR14
+     - The start-up figure took its 3 % band around the run's own final value, so a VOUT stuck
+       at 1.8 or 0.9 V passed. VOUT overshot to 1.63 V for about 0.5 us at every enable, and no
+       row bounded it.
+     - The VCO's supply sees +36 % at every enable
+     - ``benches/post/startup.py`` reads t_on against 1.2 V +/- 3 % and gives no figure (exit 1)
+       when the final level is outside that band. The soft start ``ldo_softstart`` ramps both
+       references (B1). The row startup_overshoot bounds the peak at 1.26 V after an EN edge and
+       after 1 and 10 us VIN ramps with EN tied to VIN, at 0.1 and 10 mA, 20 and 100 pF, at every
+       corner; the fault soft_start_bypassed puts the pins back on the pairs and must fail it.
+     - Tests of the post script with made-up waveforms that settle at 1.8 and 0.9 V: no figure.
+       Startup bench at the four corners, 48 runs: peak 1.2084 to 1.2110 V, t_on 6.32 to 8.62 us
+       after an EN edge (7.44 tt, 8.41 ss_cold, 8.61 ss_hot, 6.32 ff_hot), and up to 14.2 us
+       after EN's half-way point on a 10 us VIN ramp (ss_cold). At the five crossings (``make
+       crossings`` with the startup bench alone, 60 runs): peak 1.2078 to 1.2117 V, t_on 6.24 to
+       8.33 us after an EN edge and up to 12.2 us on a 10 us ramp. Before the soft start the peak
+       was 1.632 to 1.636 V at tt (tree of commit de27db6). @CI14@
+   * - DR15
+     - The system bench turned the replica's step on ATEST into a current with the replica
+       resistor at its nominal value: -15.8 % at ff_hot and +7.9 % at ss_hot.
+     - Function row can fail a good part and pass a bad one
+     - The system bench calibrates the path as the production procedure does: two forced
+       points on channel 0 give the switch, two on channel 3 with the sink off give the path, and
+       the sink read uses the resistor left. It prints the read beside the sink's own current,
+       the sum of the drain currents of the mirror's ten slices.
+     - System bench at the four corners: read against true current 4.723 / 4.631 mA (+2.0 %) at
+       tt, 4.321 / 4.453 (-3.0 %) at ss_cold, 4.367 / 4.491 (-2.7 %) at ss_hot and 4.759 /
+       4.698 (+1.3 %) at ff_hot; function_ok 1 at all four. Tests of the post script feed it
+       made-up forced points and steps.
+   * - DR16
+     - The pending list gave the stretch miss at ss_hot alone.
+     - Unmet figure not written in full
+     - The pending entry lists every corner and crossing that misses, with its figures.
+     - Droop bench at the four corners and at the five crossings: missed at ss_hot (47.03 and
+       48.2 mV at 20 and 100 pF), ff_hot (40.35 and 41.5 mV), ff at 1.6 V and 85 C (41.58 and
+       42.75 mV) and ss at 1.6 V and 85 C with low R and C (40.94 and 42.27 mV); met elsewhere.
+   * - DR17
+     - The input pair's offset comment (3 mV at 3 sigma) and the divider's bleed comment (86 to
+       100 uA) did not match the kit.
+     - Budgets rest on the figures
+     - Block benches ea_offset (``ldo_ea`` alone, VFB servoed so that VP sits at 0.8 V) and
+       divider_op (``ldo_pass`` alone at VOUT = 1.2 V), and both comments rewritten from them.
+     - ea_offset with 100 mismatch samples at tt (``--schematic``, since it reads device names):
+       sigma 1.40 mV for the pair alone and 1.37 mV for the whole amplifier, 3 sigma 4.2 mV or
+       10 mV at VOUT. divider_op: 86.1 uA at ss_hot to 119.1 uA at ff, 1.95 V, -40 C with low R
+       (100.1 at tt, 90.7 ss_cold, 113.1 ff_hot).
+   * - DR18
+     - ``.options cshunt=6e-15`` put 6 fF on every node of the chip, analog blocks too, and the
+       README called it an estimate.
+     - Low for the analog rows; a word that was not true
+     - ``scripts/ctrl_netlist.py`` writes 6 fF on each net of the controller, inner nets of its
+       cells included, as a step aid, called a numerical aid in the netlist, the README and the
+       datasheet; ``benches/clocked.inc`` has no shunt.
+     - System and sink benches at the four corners with the aid at a 3 ns ceiling and without it
+       at 1 ns (table below): function_ok 1 in all eight system runs; the sink read moved by at
+       most 0.013 mA and its error by at most 0.04 points, the sink bench by at most 0.006 mA,
+       and the system bench's droop on ATEST by 0.4 to 2.6 mV. The tester bench, which clocks the
+       controller too, ran with the aid alone.
+   * - DR19
+     - The datasheet quoted a start-up peak its plot did not show, the noise plot's caption named
+       a bench whose curve it did not hold, and the README and datasheet gave different tester
+       times.
+     - Documents
+     - Every curve and quoted figure regenerated, each naming its run.
+     - ``make datasheet-plots`` and ``make model-plots`` on commit 636ca3c: start-up peak 1.209 V
+       at tt and 1.208 V at ss_hot, t_on 7.4 and 8.6 us; the noise caption names the model's
+       curves and both integrated figures (46.6 uVrms model, 46.3 uVrms noise bench, ss_hot).
+       ``make -j4 tester`` on commit 3ebfa82: 7.1 to 7.7 minutes a corner with the four side by
+       side, reads within -3.0 to +2.9 %, now quoted alike in the README and the datasheet.
+   * - B1
+     - A current limit on the common-source stage never bounds the overshoot; holding VE at
+       balance fails as the tail lifts it; on a VIN ramp with EN tied to VIN, VE winds up in
+       dropout whatever EN does.
+     - Start-up overshoot
+     - Both input pairs see their references through followers whose gates ride a ramp, so VFB
+       tracks the reference and VE stays at balance. The ramp's release needs EN and the reset's
+       level (VIN_OK from ``ldo_por``), so on a VIN ramp the references stay at ground until VIN
+       has passed 1.24 to 1.48 V. A MIM unit on each reference holds it at ground until then.
+     - Rows startup_overshoot (DR14) and the fault soft_start_bypassed. Slower VIN ramps with
+       EN tied to VIN, outside the row, in a scratch copy of this tree with a 130 us transient:
+       30 and 100 us ramps at tt, ss_cold and ff_hot, 0.1 and 10 mA, 100 pF, peak 1.2088 to
+       1.2137 V. @CIIQ@
+
+With and without the step aid (DR18). System bench: droop on ATEST, sink read and the sink's own
+current; sink bench: the sink's current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - System, aid at 3 ns: droop (mV) / read / true (mA)
+     - System, none at 1 ns: droop (mV) / read / true (mA)
+     - Sink bench, aid / none (mA)
+   * - tt
+     - 25.49 / 4.723 / 4.631
+     - 27.04 / 4.733 / 4.641
+     - 4.645 / 4.648
+   * - ss_cold
+     - 14.47 / 4.321 / 4.453
+     - 14.90 / 4.308 / 4.441
+     - 4.460 / 4.454
+   * - ss_hot
+     - 23.21 / 4.367 / 4.491
+     - 23.79 / 4.359 / 4.483
+     - 4.497 / 4.492
+   * - ff_hot
+     - 38.01 / 4.759 / 4.698
+     - 40.60 / 4.770 / 4.707
+     - 4.712 / 4.707
+
+The runs shared 8 cores with up to seven others, so their times compare only roughly: the
+system bench took 12 to 16 minutes a corner with the aid and 16 to 20 without it.
 
 Review of the power-on reset
 ----------------------------
@@ -222,7 +355,11 @@ Crossings
 ``make crossings`` ran every bench once at each corner that CI does not run, with the core
 extracted, from configurations that ``scripts/crossings.py`` writes with the corners replaced.
 Every row was met at every crossing except the stretch row on undershoot (40 mV), missed on ff
-at 1.6 V and 85 C (43.1 mV) and on ss with low passives (42.5 mV). The block benches, which print
+at 1.6 V and 85 C (43.1 mV) and on ss with low passives (42.5 mV). After the soft start the
+startup and droop benches ran again at every crossing (``make crossings`` with those two benches
+alone, tree of commit dd47871); the table's Undershoot and Startup columns give that run, with
+startup_overshoot's peak beside t_on, and the stretch row is still missed at the same two
+crossings (42.75 and 42.27 mV). The block benches, which print
 figures and have no rows, worked at every crossing: the sink block gave 4.63 to 4.81 mA with its
 bias line moving 17 to 27 mV at the edge, the mux's VG and VFB channels read 19 to 32 mV low
 through their series resistors (the most with high passives), and the reset's dip to 0.8 V for 10 us was
@@ -245,57 +382,57 @@ The whole-circuit system bench is not part of the sweep.
      - Undershoot (mV) / settle (us)
      - Noise (uV) / iq (uA)
      - Sink (mA)
-     - Startup (us)
+     - Startup after EN (us) / peak (V)
      - Power-up release (us) / reset trip (V)
      - pa_gm (uS) / buf (MHz) / ea (dB)
    * - ff, 1.6 V, 85 C, low R and C
      - 1.1994 to 1.1996
      - 64.4 / 32.8
      - 52.5 / 18.9
-     - 43.1 / 1.44
+     - 42.75 / 1.39
      - 46.4 / 200.1
      - 4.59
-     - 1.17
+     - 6.41 / 1.2114
      - 6.35 / 1.287
      - 49.3 / 84 / 81.7
    * - ff, 1.95 V, -40 C, low R and C
      - 1.1997 to 1.1998
      - 73.7 / 37.4
      - 54.5 / 18.6
-     - 23.1 / 0.28
+     - 22.95 / 0.26
      - 35.1 / 206.8
      - 4.63
-     - 1.03
+     - 6.25 / 1.2117
      - 3.46 / 1.530
      - 69.7 / 134 / 86.2
    * - ss, 1.6 V, 85 C, low R and C
      - 1.1996 to 1.1998
      - 69.1 / 32.7
      - 50.7 / 17.6
-     - 42.5 / 1.40
+     - 42.27 / 1.35
      - 45.8 / 200.2
      - 4.71
-     - 1.31
+     - 6.84 / 1.2094
      - 8.23 / 1.369
      - 51.0 / 85 / 84.2
    * - tt, 1.8 V, 27 C, high R and C
      - 1.1997 to 1.1998
      - 73.0 / 31.0
      - 54.7 / 19.3
-     - 37.6 / 1.43
+     - 37.35 / 1.39
      - 42.2 / 174.7
      - 4.60
-     - 1.35
+     - 8.33 / 1.2102
      - 5.27 / 1.329
      - 57.9 / 103 / 85.5
    * - tt, 1.8 V, 27 C, low R and C
      - 1.1997 to 1.1998
      - 72.9 / 34.7
      - 52.4 / 17.9
-     - 32.8 / 1.23
+     - 32.49 / 1.18
      - 41.2 / 203.7
      - 4.71
-     - 1.09
+     - 6.61 / 1.2104
      - 5.22 / 1.385
      - 57.9 / 103 / 85.5
 

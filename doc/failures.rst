@@ -321,7 +321,14 @@ that difference was not measured.
 Cause: the 1 fF estimates leave charges on the flip-flops' nodes below the
 simulator's charge tolerance, so its step control cannot see a latch settle in its other state,
 and only a 1 ns ceiling or more capacitance kept the logic right. The shunt is the cheaper of the
-two, and it is named as an estimate.
+two.
+
+Later the shunt, which ``cshunt`` puts on every node of the chip, analog blocks included, moved
+onto the controller's nets alone: ``scripts/ctrl_netlist.py`` writes 6 fF on each of them as a step
+aid, and ``benches/clocked.inc`` has no shunt. It is a numerical aid, not an estimate of wiring.
+The design review's table for DR18 gives the system and sink benches with the aid at 3 ns and
+without it at 1 ns at the four corners: function_ok of 1 in every system run and sink figures
+within 0.013 mA.
 
 VOUT overshot to 1.64 V at every enable
 ---------------------------------------

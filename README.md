@@ -62,11 +62,14 @@ inner net of a cell. These loads are estimates, not an extraction. `make kit-cel
 wiring capacitance that Magic extracts from the kit's own flip-flop layout: 1.2 to 3.1 fF on its
 latch and clock nodes and under 0.4 fF on the nodes inside its transistor stacks. The benches that
 clock the controller (system, sink and the production test) run with `.options trtol=1`, so that
-the step follows each clock edge through the flip-flops, and with `.options cshunt=6e-15`, 6 fF
-from every node to ground. The shunt is an estimate beyond the wire loads and is named here as
-one: with it a 3 ns step ceiling gives the controller the logic of a 1 ns run, and without it a
-ceiling of 1.25 ns or more let a latch settle in its other state with no clock edge to move it
-(design failure note on CI time).
+the step follows each clock edge through the flip-flops. On top of the estimates the netlist
+writer puts 6 fF from each of the controller's nets to ground, inner nets of its cells included.
+This step aid is a numerical aid, not an estimate of wiring: with it a 3 ns step ceiling gives
+the controller the logic of a 1 ns run, and without it a ceiling of 1.25 ns or more let a latch
+settle in its other state with no clock edge to move it (design failure note on CI time). The
+analog blocks carry no aid. With and without it, at 3 and 1 ns, the system and sink benches gave
+function_ok of 1 at the four corners both ways and sink reads within 0.013 mA (design review,
+DR18).
 
 The [datasheet](doc/datasheet.md) describes the IP for an integrator.
 
@@ -127,7 +130,8 @@ parameters and writes the PSR and noise curves to `build/model/`.
 `make tester` runs the production procedure at each corner through the pins alone, with the
 replica resistor calibrated by two forced voltages on ATEST. It prints the droop and the sink
 current as read beside the sink current from the transistors, and a read more than 10 % off as
-a miss. Each corner takes 16 to 17 minutes (`make -j4 tester` runs all four at once). CI does not run
+a miss. Each corner took 7.1 to 7.7 minutes with `make -j4 tester`, which runs all four at once on 8
+cores (commit 3ebfa82). CI does not run
 it. The procedure and its last figures are in the datasheet.
 
 ## Crossings

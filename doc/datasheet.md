@@ -173,17 +173,14 @@ tester's own 10 MOhm and 10 pF, and the droop is read on channel 0.
 
 | Corner | Droop (mV) | Sink read (mA) | Sink from the transistors (mA) | Read error |
 |---|---|---|---|---|
-| tt | 25.5 | 4.769 | 4.633 | +3.0 % |
-| ss_cold | 14.3 | 4.317 | 4.452 | -3.0 % |
-| ss_hot | 22.5 | 4.424 | 4.491 | -1.5 % |
-| ff_hot | 37.9 | 4.806 | 4.700 | +2.3 % |
+| tt | 25.7 | 4.769 | 4.633 | +2.9 % |
+| ss_cold | 14.4 | 4.320 | 4.455 | -3.0 % |
+| ss_hot | 23.0 | 4.421 | 4.489 | -1.5 % |
+| ff_hot | 38.1 | 4.803 | 4.698 | +2.2 % |
 
-These figures come from `make -j4 tester` on the circuit and benches of commit e77b7af, with the
-tester bench's 6 fF shunt and 3 ns step ceiling (`signoff sim` of the tester bench, core
-extracted, CE at 9 units, the reset with its brownout path). Each corner took
-about 10.5 minutes with four side by side, and CI does not run the procedure. The run on commit
-334e972, at a 1 ns ceiling without the shunt and with CE at 11 units, read +3.1, -2.9, -1.2 and
-+2.4 % at the same corners.
+These figures come from `make -j4 tester` on commit 3ebfa82 (`signoff sim` of the tester bench,
+core extracted, with the controller's 6 fF step aid and a 3 ns step ceiling). Each corner took
+7.1 to 7.7 minutes with the four side by side on 8 cores, and CI does not run the procedure.
 
 ## Model
 
