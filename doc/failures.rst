@@ -207,6 +207,15 @@ the state and finishes in seconds. Each deck checks that the selected SEL line i
 others are low before its AC runs. All four corners met pm_channel1 and pm_channel2 in the CI run
 of commit 30fca4c.
 
+With the soft start in the chip, the CI run of commit 7a7871f gave no figure for channel 2 on
+ff_hot: the transient operating point failed (timestep too small) after 7.5 minutes, three times
+over (the operating point and the two AC runs). The soft start's ramp node is driven by one
+pfet at no current and its references sit behind followers at no current, so the solve had to
+find them from nothing. Fix: the channel deck sets nodesets for the soft start as it stands once
+its ramp has ended. The eight channel runs at the four corners then took 23 to 25 s for four side
+by side, with phase margins of 49.4 to 52.3 degrees (``signoff sim`` on commit 7a7871f with the
+fix).
+
 CI over its 30-minute aim (fixed)
 ---------------------------------
 
