@@ -73,7 +73,9 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
        52.2 degrees over the four corners (CI runs of commits c8d6e29 and ad5ab2c). In the latter
        signoff notes that both channel runs reached their operating point through ngspice's
        transient fallback; each run prints channel_sel_v, which was VIN at every corner, so the
-       controller sat in test mode on its channel.
+       controller sat in test mode on its channel. With the soft start the channel deck also sets
+       nodesets for its nodes (design failure note on the test-channel runs): 49.4 to 52.3
+       degrees over the four corners in the CI run of commit a731f7b.
    * - DR6
      - The sink's gate charge came from the core's bias line.
      - Function, and the production droop reading
@@ -107,7 +109,8 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
        README as an estimate (since moved onto the controller's nets alone and called a numerical
        aid, DR18). signoff starts the system bench 4 to 6 minutes in, and its corners
        take 588 to 828 s. The design failure note on CI time gives each attempt, and the README
-       records each configuration's time.
+       records each configuration's time. With the soft start and the calibrated sink read the CI
+       run of commit a731f7b took 25 minutes (1475 s).
    * - R10
      - The AC and noise benches start from an operating point in which nothing has reset the
        controller, so the sink could be on and move the pass pole.
@@ -197,7 +200,10 @@ otherwise (commits 7b99c78 and dd47871 hold the same circuit and benches).
        after EN's half-way point on a 10 us VIN ramp (ss_cold). At the five crossings (``make
        crossings`` with the startup bench alone, 60 runs): peak 1.2078 to 1.2117 V, t_on 6.24 to
        8.33 us after an EN edge and up to 12.2 us on a 10 us ramp. Before the soft start the peak
-       was 1.632 to 1.636 V at tt (tree of commit de27db6). @CI14@
+       was 1.632 to 1.636 V at tt (tree of commit de27db6). In the CI run of commit a731f7b
+       startup_overshoot read 1.2084 to 1.2110 V over its 48 runs and startup 6.32 to 8.62 us;
+       with the fault planted the row read up to 1.6575 V (tt, 0.1 mA, 100 pF, EN edge), 30 of its
+       48 runs over 1.26 V, among them 1 us VIN ramps up to 1.372 V, and the fault was caught.
    * - DR15
      - The system bench turned the replica's step on ATEST into a current with the replica
        resistor at its nominal value: -15.8 % at ff_hot and +7.9 % at ss_hot.
@@ -262,7 +268,9 @@ otherwise (commits 7b99c78 and dd47871 hold the same circuit and benches).
      - Rows startup_overshoot (DR14) and the fault soft_start_bypassed. Slower VIN ramps with
        EN tied to VIN, outside the row, in a scratch copy of this tree with a 130 us transient:
        30 and 100 us ramps at tt, ss_cold and ff_hot, 0.1 and 10 mA, 100 pF, peak 1.2088 to
-       1.2137 V. @CIIQ@
+       1.2137 V. Quiescent current at tt:
+       186.76 uA in the CI run of commit a731f7b, as in that of commit d61de03 before the soft
+       start (iq row).
 
 With and without the step aid (DR18). System bench: droop on ATEST, sink read and the sink's own
 current; sink bench: the sink's current.
