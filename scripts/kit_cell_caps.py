@@ -4,7 +4,7 @@
 Magic extracts the cell (capacitance only) and ext2spice writes its parasitic capacitors, to
 ground and between nodes. Each node's figure is the sum of the capacitors that touch it, device
 capacitance (gates and junctions) left out, since the models give that. This is the check behind
-the controller's wire-load estimates in scripts/ctrl_netlist.py and the shunt of the clocked benches.
+the controller's wire-load estimates in scripts/ctrl_netlist.py (its step aid is not an estimate).
 
 Usage: kit_cell_caps.py CELL --magicrc RC [--out FOLDER]   (CELL such as sky130_fd_sc_hd__dfrtp_1;
 make kit-cell-caps passes the kit's magicrc)
