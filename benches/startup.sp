@@ -25,7 +25,8 @@ cext vout 0 {cload-10p}
 set num_threads=1
 save v(vout) v(en)
 * 200 ns step ceiling: the default of 10 ns took sixteen times the steps. The step still follows
-* VOUT where it moves, and t_on on ss_hot came within 30 ns of a run with a 50 ns ceiling.
+* VOUT where it moves, and t_on on ss_hot at 10 mA and 100 pF came within 10 ns of a run with a
+* 50 ns ceiling (8.618 against 8.612 us, signoff sim on commit c59fb68, core extracted).
 * The slowest start, a 10 us VIN ramp on ss_cold, settles by 21 us.
 tran 10n 30u 0 200n
 set wr_singlescale

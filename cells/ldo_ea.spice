@@ -24,7 +24,7 @@ XMT tail PB VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps
 
 * input pair, two halves a side for a common-centroid quad
 * 80 um2 a side gives an offset of 1.4 mV sigma, 4.2 mV at 3 sigma and 10 mV at VOUT (block bench
-* ea_offset, 100 mismatch samples at tt), and low flicker noise
+* ea_offset on the schematic, 100 mismatch samples at tt), and low flicker noise
 XM1A d1 VREF1 tail VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
 XM1B d1 VREF1 tail VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=20.58 ps=20.58
 XM2A VE VFB tail VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=20.58 ps=20.58

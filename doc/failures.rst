@@ -214,7 +214,7 @@ pfet at no current and its references sit behind followers at no current, so the
 find them from nothing. Fix: the channel deck sets nodesets for the soft start as it stands once
 its ramp has ended. The eight channel runs at the four corners then took 23 to 25 s for four side
 by side, with phase margins of 49.4 to 52.3 degrees (``signoff sim`` on commit 7a7871f with the
-fix).
+fix, core extracted).
 
 CI over its 30-minute aim (fixed)
 ---------------------------------
