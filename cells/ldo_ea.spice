@@ -1,5 +1,5 @@
 * ldo_ea: bias, two-stage error amplifier, Miller capacitor and the sink's bias copy
-.subckt ldo_ea VIN VSS EN IBIAS VREF1 VFB VOUT VP PB NB NS SINK_EN
+.subckt ldo_ea VIN VSS EN IBIAS VREF1 VFB VOUT VP PB NB NS SINK_EN MEAS
 
 * enable inverters
 XIE1 enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.08 ps=1.08
@@ -54,7 +54,14 @@ XCE9 VE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMCS VP VE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=8.58 ps=8.58
 
 * VP pull-up, 2.5 uA to match the CS stage
-XMPU VP PB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XMPU VP PB pus VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* trim measuring mode
+* MEAS grounds VE and opens the pull-up together, so that nothing but the parallel amplifier
+* feeds VP. With the pull-up left on, VFB settles 13 to 25 mV under the trimmed reference.
+* L of 0.5 on the VE switch keeps its leakage at 85 C off the slow path's high-impedance node.
+XMVEG VE MEAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPUS pus MEAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMVPOFF VP EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * Miller capacitor

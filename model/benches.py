@@ -149,7 +149,7 @@ hsense nsense 0 vpx 1
 ibias 0 ibias 10u
 rbias ibias 0 1meg
 vse sink_en 0 0
-xdut vin 0 vin ibias vref vfb vout vp pb nb ns sink_en ldo_ea
+xdut vin 0 vin ibias vref vfb vout vp pb nb ns sink_en 0 ldo_ea
 """
         else:
             block = BIAS_NB + BIAS_PB + "xdut vin 0 pb vfb vref vp ldo_pa\n"

@@ -11,7 +11,7 @@ VOUT vout 0 1.2
 * the offset
 BFB vfb 0 v = v(vref1) - (v(vp) - 0.8)
 
-XDUT vin 0 en ibias vref1 vfb vout vp pb nb ns sink_en ldo_ea
+XDUT vin 0 en ibias vref1 vfb vout vp pb nb ns sink_en 0 ldo_ea
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ VOUT vout 0 1.2
 VPH vph 0 0.8
 LPH vph vp 1e9
 
-XDUT vin 0 en ibias vref1 vfb vout vp pb nb ns sink_en ldo_ea
+XDUT vin 0 en ibias vref1 vfb vout vp pb nb ns sink_en 0 ldo_ea
 
 .control
 set num_threads=1
