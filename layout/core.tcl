@@ -383,11 +383,13 @@ proc drop {row name x y} {
 }
 
 # device with its source, drain and gate nets
+# Devices shorter than 1 um bring source and drain out sideways in metal1, because a gate drop
+# between their stripes would come closer to the stripe vias than metal3 spacing allows.
 proc part {row name type x y w l nf s d g} {
     mos $name $type $x $y $w $l $nf
     global dev
     set hh [halfheight $name]
-    if {$l >= 0.5} {
+    if {$l >= 1} {
         set ys [- $y [/ $w 4.0]]
         set yd [+ $y [/ $w 4.0]]
         for {set i 0} {$i <= $nf} {incr i 2} { tap $name $i $ys }
@@ -469,7 +471,11 @@ via1 $xr [- $yb 2.0]
 hwire m2 $xr [+ $xr 1.8] [- $yb 2.0]
 via2 [+ $xr 1.8] [- $yb 2.0]
 drop B NB [+ $xr 1.8] [- $yb 2.0]
-set track(B) [list [- $yb 4.73] {VSS enb EN seb SINK_EN NB pbn PB sbn sbp NS IBIAS}]
+part B XMVEG nfet_01v8 [+ $xr 5.0] $yb 1 0.5 1 VSS VE MEAS
+
+# MEAS and VE take the two top tracks and the channel starts 1.6 um higher, because tracks added
+# at its foot would run into row A's gate vias
+set track(B) [list [- $yb 3.13] {MEAS VE VSS enb EN seb SINK_EN NB pbn PB sbn sbp NS IBIAS}]
 
 # row C: PMOS bias, tail, pull-ups and the sink's copy
 set yc 37.0
@@ -478,7 +484,7 @@ foreach {name w l nf s d g} {
     XDC1 8 1 1 - - -
     XMT 8 1 2 VIN tail PB
     XMPB 8 1 2 VIN PB PB
-    XMPU 4 1 1 VIN VP PB
+    XMPU 4 1 1 pus VP PB
     XMSD 8 1 2 VIN sbp sbp
     XMSO 8 1 2 VIN NS sbp
     XDC2 8 1 1 - - -
@@ -487,6 +493,7 @@ foreach {name w l nf s d g} {
     XMPBOFF 1 0.15 1 VIN PB EN
     XMVPOFF 1 0.15 1 VIN VP EN
     XMSOFF 1 0.15 1 VIN sbp SINK_EN
+    XMPUS 2 0.15 1 VIN pus MEAS
 } {
     set half [expr {$nf * ($l + 0.29) / 2.0 + 0.655}]
     set x [+ $x $half]
@@ -494,11 +501,12 @@ foreach {name w l nf s d g} {
         dmos $name pfet_01v8 $x $yc $w $l $nf [- $yc 2.0]
     } else {
         part C $name pfet_01v8 $x $yc $w $l $nf $s $d $g
-        if {$w >= 2} { bodytie $name }
+        if {$l >= 1 && $s eq "VIN"} { bodytie $name }
     }
     set x [expr {$x + $half + 2.5}]
 }
-set track(C) [list [- $yc 5.915] {VIN tail PB VP sbp NS enb EN seb SINK_EN}]
+# MEAS stays last, as its track starts right of row B's gate vias, which reach its height
+set track(C) [list [- $yc 5.915] {VIN tail PB VP sbp NS enb EN seb SINK_EN pus MEAS}]
 
 # input quad, one diagonal a side, dummies at both ends
 set yd2 53.2
@@ -522,7 +530,7 @@ ring n $rx [/ [+ $rtop $rbot] 2.0] [expr {[lindex $cols 3] - [lindex $cols 0] + 
 
 # spines right of the devices
 set xspine 109.0
-set order {VSS VIN EN enb SINK_EN seb IBIAS NB pbn PB tail VREF1 VFB d1 VE VP sbn sbp NS VOUT}
+set order {VSS VIN EN enb SINK_EN seb IBIAS NB pbn PB tail VREF1 VFB d1 VE VP sbn sbp NS VOUT MEAS pus}
 set i 0
 foreach n $order {
     set spine($n) [expr {$xspine + $i * 1.0}]
@@ -631,12 +639,12 @@ foreach n $order {
     vwire m3 $spine($n) [- $lo 0.3] [+ $hi 0.3] 0.3
     set ylabel($n) [expr {($lo + $hi) / 2.0}]
 }
-foreach n {VIN VSS EN IBIAS VREF1 VFB VOUT VP PB NB NS SINK_EN} {
+foreach n {VIN VSS EN IBIAS VREF1 VFB VOUT VP PB NB NS SINK_EN MEAS} {
     pin $n m3 $spine($n) $ylabel($n)
 }
 
 # one well for the PMOS rows and the quad
-rect nwell -1.0 [expr {$yc - 5.2}] 64.0 [+ $rtop 0.8]
+rect nwell -1.0 [expr {$yc - 5.2}] 68.5 [+ $rtop 0.8]
 
 finish ldo_ea
 
