@@ -7,8 +7,8 @@
 * The soft start as it stands once its ramp has ended: ramp at VIN, release low, references on the
 * pins. Without these the transient operating point of channel 2 on ff_hot failed (timestep too
 * small) after 7.5 minutes; with them it finishes in seconds.
-.nodeset v(xchip.xtop.xss.ramp)={vdd} v(xchip.xtop.xss.hold)=0 v(xchip.xtop.vin_ok)={vdd}
-.nodeset v(xchip.xtop.ref1)=0.5 v(xchip.xtop.ref2)=0.5
+.nodeset v(xchip.xtop.ramp)={vdd} v(xchip.xtop.xss.hold)=0 v(xchip.vin_ok)={vdd}
+.nodeset v(xchip.xtop.ref1)=0.5 v(xchip.xtop.ref2)=0.5 v(xchip.xtop.reft)=0.5
 
 vin vin 0 {vdd}
 ven en_src 0 {vdd}

@@ -1,5 +1,5 @@
 * ldo_softstart: reference ramp for both input pairs after EN and a good VIN level
-.subckt ldo_softstart VIN VSS EN VIN_OK PB VREF1 VREF2 REF1 REF2
+.subckt ldo_softstart VIN VSS EN VIN_OK PB VREF1 VREF2 REF1 REF2 RAMP
 
 * release
 * hold stays high until EN and the reset's level are both high. The level keeps a VIN ramp with EN
@@ -14,16 +14,16 @@ XHP2 hold VIN_OK VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * threshold, then REF rises from 0 to 0.5 V in about 4 us and VOUT peaks 10 mV over 1.2 V
 * (startup bench, tt and ss_hot, 10 mA, 100 pF). Twice this current let VE run ahead and VOUT reach 1.234 V
 * on ff_hot. Once the ramp reaches VIN the pfet carries no current.
-XMR ramp PB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCR ramp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XMRD ramp hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+XMR RAMP PB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XMRD RAMP hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
 
 * reference followers
 * lvt for a short dead time before REF moves. Once the ramp is done they are closed switches in
 * series with the pins' 10 kOhm and carry no DC current, so they add no offset. Their channel noise
 * is in the noise row.
-XS1 VREF1 ramp REF1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XS2 VREF2 ramp REF2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XS1 VREF1 RAMP REF1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XS2 VREF2 RAMP REF2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XD1 REF1 hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
 XD2 REF2 hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
 
