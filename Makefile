@@ -10,9 +10,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # through the soft start to within 6 mV of 1.2 V on every corner before the half microsecond ahead of
 # its start bit that the judge reads, eight ahead of each later frame, sixteen after the frame for channel 0 (the sink's first
 # step, ended by the next frame), twenty-four after channel 3 (a whole sink step for the replica
-# read) and six after the exit frame. The forced points that calibrate the sink read sit between the
-# frames for channels 0 and 3 and their first sink steps, so they need no zeros of their own.
-SYSTEM_FRAMES := idle:36 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:16 good:1:0:1 idle:8 good:2:0:1 idle:8 good:3:1:1 idle:24 exit idle:6
+# read), six after the exit frame and six after the trim frame that loads code -1. The forced points
+# that calibrate the sink read sit between the frames for channels 0 and 3 and their first sink
+# steps, so they need no zeros of their own.
+SYSTEM_FRAMES := idle:36 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:16 good:1:0:1 idle:8 good:2:0:1 idle:8 good:3:1:1 idle:24 exit idle:6 trim:-1:0 idle:6
 FRAMES := build/frames/sink.sp build/frames/system.sp
 TT_BENCHES := vout psr loop droop
 

@@ -38,7 +38,7 @@ srelay forced atest relay 0 tester_relay
 .control
 set num_threads=1
 save v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)
-+ v(force) v(relay) i(vforce)
++ v(force) v(relay) i(vforce) v(xchip.trim0) v(xchip.trim1) v(xchip.trim2) v(xchip.trim3) v(xchip.trim_meas)
 + @m.xchip.xtop.xsink.xm0.msky130_fd_pr__nfet_01v8[id] @m.xchip.xtop.xsink.xm1.msky130_fd_pr__nfet_01v8[id]
 + @m.xchip.xtop.xsink.xm2.msky130_fd_pr__nfet_01v8[id] @m.xchip.xtop.xsink.xm3.msky130_fd_pr__nfet_01v8[id]
 + @m.xchip.xtop.xsink.xm4.msky130_fd_pr__nfet_01v8[id] @m.xchip.xtop.xsink.xm5.msky130_fd_pr__nfet_01v8[id]
@@ -63,6 +63,7 @@ let iforce = i(vforce)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.sel3) v(xchip.sink_on) v(xchip.sink_en)
-+ v(force) v(relay) iforce isink_true
++ v(force) v(relay) iforce isink_true v(xchip.trim0) v(xchip.trim1) v(xchip.trim2) v(xchip.trim3)
++ v(xchip.trim_meas)
 .endc
 .end

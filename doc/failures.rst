@@ -363,3 +363,32 @@ leaves its balance. Two tries on the way, in scratch copies of that tree with th
 
 The row startup_overshoot bounds the peak at 1.26 V after an EN edge and after 1 and 10 us VIN
 ramps, and the fault soft_start_bypassed puts the pins back on the pairs.
+
+The trim's string current missed itself by 0.9 uA
+-------------------------------------------------
+
+The first ``ldo_trim`` sourced its string current from a 1.6/1 pfet on PB and sank it through a
+0.8/4 nfet on NB, each meant as a tenth of its 10 uA bias diode. The trim block bench at tt
+(``signoff sim`` of trim_block on the schematic) gave 1.67 uA from the source and 0.75 uA into the
+sink, since narrow devices do not scale with their bias diodes, and the 0.92 uA difference ran out
+through REF2's follower and the pin's 10 kOhm, 9.2 mV in all.
+
+Fix: the sink mirrors a replica of the source (a second 1.6/1 pfet into a 2/4 nfet diode), so the
+two match whatever the narrow-width error is. The same bench gave at most 35 nA into the pin at the
+four corners, 0.35 mV across 10 kOhm, and the search nulls it with the rest.
+
+The trim string held REF2 behind REF1 during the soft start
+-----------------------------------------------------------
+
+With the trim in place the startup bench at ff_hot, 10 mA and 100 pF gave VOUT peaks of 1.233 to
+1.238 V after an EN edge and after 1 and 10 us VIN ramps, where the design before it gave 1.208 to
+1.211 V (``signoff sim`` of startup on the schematic, controller replaced by a stand-in that holds
+its outputs). REF2 ran up to 70 mV behind REF1 in the middle of the ramp. The string's switches
+were gated by the ramp itself, so its sink came on while REF2 was still rising and drew its
+1.7 uA through REF2's follower, whose VGS then rose above REF1's. The parallel amplifier worked
+against the error amplifier for those microseconds, VE wound up, and VOUT overshot once REF2
+caught up.
+
+Fix: an inverter with a weak nfet puts a trip near 0.7 VIN on the ramp, and its buffered output
+closes both switches only after both references have arrived. The same runs then gave 1.208 to
+1.213 V at ff_hot and ss_cold.

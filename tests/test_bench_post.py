@@ -224,11 +224,12 @@ def test_droop_script_fails_without_data(tmp_path):
 def test_frame_times_read_and_checked(tmp_path):
     path = tmp_path / "frames.sp"
     lines = [f"* frame {index + 1} {name} last bit at {1000 * (index + 1)}n" for index, name in
-             enumerate(["wrongkey:0110:0:1:1", "cut:5", "good:0:1:1", "good:1:0:1", "good:2:0:1", "good:3:1:1", "exit"])]
+             enumerate(["wrongkey:0110:0:1:1", "cut:5", "good:0:1:1", "good:1:0:1", "good:2:0:1", "good:3:1:1", "exit",
+                        "trim:-1:0"])]
     clock = "VTCLK tclk_src 0 PULSE(0 {vdd} 1995n 10n 10n 52.5n 125n)"
     path.write_text("\n".join(lines + [clock]) + "\n")
     times, period = system.read_frame_times(str(path))
-    assert times == pytest.approx([1e-6 * (index + 1) for index in range(7)])
+    assert times == pytest.approx([1e-6 * (index + 1) for index in range(8)])
     assert period == pytest.approx(125e-9)
     path.write_text("\n".join(lines[:-1] + [clock]) + "\n")
     with pytest.raises(WaveformError):
@@ -265,14 +266,16 @@ def clip(value):
 
 
 def system_wave(frame_times, resistor=40e3, switch=1.5e3, sink=5e-3, true_sink=None, droop=20e-3,
-                step_sign=1, relay0=(0.25e-6, 1.45e-6), relay3=(0.25e-6, 1.45e-6)):
+                step_sign=1, relay0=(0.25e-6, 1.45e-6), relay3=(0.25e-6, 1.45e-6), trim_code=-1,
+                trim_early=False):
     """Pin and controller waveforms of a chip whose replica path is resistor + switch.
 
     The replica carries sink / 500 through the resistor alone and ATEST carries the tester's
     10 MOhm. The relay closes at the given times after the frames for channels 0 and 3. The SEL
     lines and the sink's current follow the controller's edges 50 ns late, as the mux and the
-    sink's gate RC do."""
-    wrong, cut, good0, good1, good2, good3, leave = frame_times
+    sink's gate RC do. The trim register takes trim_code at the trim frame, or at the wrong-key
+    frame when trim_early is set."""
+    wrong, cut, good0, good1, good2, good3, leave, load_trim = frame_times
     half = 16 * PERIOD
     path = resistor + switch
     load = tester.TESTER_LOAD_OHMS
@@ -282,7 +285,9 @@ def system_wave(frame_times, resistor=40e3, switch=1.5e3, sink=5e-3, true_sink=N
     channels = [(frame + lag, number) for frame, number in
                 ((good0, 0), (good1, 1), (good2, 2), (good3, 3), (leave, None))]
     columns = {name: [] for name in system.COLUMNS}
-    stop = leave + 1.5e-6
+    stop = load_trim + 1.5e-6
+    trim_at = (wrong if trim_early else load_trim) + lag
+    trim_bits = (trim_code + 16) % 16
     for index in range(int(round(stop / 10e-9)) + 1):
         time = index * 10e-9
         channel = None
@@ -321,6 +326,8 @@ def system_wave(frame_times, resistor=40e3, switch=1.5e3, sink=5e-3, true_sink=N
                   "isink_true": true_sink * fraction}
         for number in range(4):
             values[f"v(xchip.sel{number})"] = VIN * (channel == number)
+            values[f"v(xchip.trim{number})"] = VIN * (time >= trim_at) * ((trim_bits >> number) & 1)
+        values["v(xchip.trim_meas)"] = 0.0
         for name, value in values.items():
             columns[name].append(value)
     return columns
@@ -373,6 +380,18 @@ def test_system_follow_and_droop_around_the_force(tmp_path):
     assert figures["atest_follow_mv"] == pytest.approx(-0.18, abs=0.005)
     assert figures["droop_mv"] == pytest.approx(20.0, abs=0.2)
     assert checks["atest_follows_vout"] and checks["droop_in_range"]
+
+
+def test_system_trim_frame(tmp_path):
+    checks, figures = judge_system(tmp_path)
+    assert figures["trim_code_loaded"] == -1
+    assert checks["trim_held_at_reset"] and checks["trim_loaded"]
+    # another code, or a code taken before the trim frame, fails
+    checks, figures = judge_system(tmp_path, trim_code=7)
+    assert figures["trim_code_loaded"] == 7
+    assert not checks["trim_loaded"]
+    checks, figures = judge_system(tmp_path, trim_early=True)
+    assert not checks["trim_held_at_reset"]
 
 
 def test_system_relay_out_of_place_is_refused(tmp_path):

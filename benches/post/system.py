@@ -5,7 +5,9 @@ function_ok is 1 when all of these hold in the run: VOUT within 3 % after EN; a 
 a cut-off frame leave every SEL line and SINK_EN low; a good frame selects channel 0 and ATEST
 follows VOUT within 10 mV; the sink steps give a droop between 1 and 80 mV on ATEST; VOUT stays
 within 3 % while channels 1 and 2 are selected and at each change of channel; channel 3 reads a
-sink current within 25 % of 5 mA; and an exit frame leaves every test output low. The sink read
+sink current within 25 % of 5 mA; an exit frame leaves every test output low; the trim register
+holds its reset code through every test frame, and a trim frame at the end loads code -1 with the
+measuring bit low and leaves the test outputs low. The sink read
 takes the replica resistor from two forced points on channel 3 less the switch from two on
 channel 0, as the production procedure does, and is printed beside the sink's own current.
 
@@ -28,8 +30,11 @@ RELEASE_SETTLE_S = 0.25e-6
 
 COLUMNS = ["time", "v(vin)", "v(vout)", "v(atest)", "v(xchip.sel0)", "v(xchip.sel1)",
            "v(xchip.sel2)", "v(xchip.sel3)", "v(xchip.sink_on)", "v(xchip.sink_en)",
-           "v(force)", "v(relay)", "iforce", "isink_true"]
-EXPECTED_FRAMES = ["wrongkey", "cut", "good:0:1:1", "good:1:0:1", "good:2:0:1", "good:3:1:1", "exit"]
+           "v(force)", "v(relay)", "iforce", "isink_true", "v(xchip.trim0)", "v(xchip.trim1)",
+           "v(xchip.trim2)", "v(xchip.trim3)", "v(xchip.trim_meas)"]
+EXPECTED_FRAMES = ["wrongkey", "cut", "good:0:1:1", "good:1:0:1", "good:2:0:1", "good:3:1:1", "exit",
+                   "trim:-1:0"]
+TRIM_LOADED = -1
 
 
 def read_frame_times(path):
@@ -69,7 +74,9 @@ def judge(wave, frames, period):
     sel = [wave[f"v(xchip.sel{index})"] for index in range(4)]
     sink_on = wave["v(xchip.sink_on)"]
     sink_en = wave["v(xchip.sink_en)"]
-    wrong, cut, good0, good1, good2, good3, leave = frames
+    trim = [wave[f"v(xchip.trim{index})"] for index in range(4)]
+    trim_meas = wave["v(xchip.trim_meas)"]
+    wrong, cut, good0, good1, good2, good3, leave, load = frames
     low_band = VOUT_NOMINAL * (1 - VOUT_BAND)
     high_band = VOUT_NOMINAL * (1 + VOUT_BAND)
     checks = {}
@@ -134,10 +141,19 @@ def judge(wave, frames, period):
     figures["sink_error_pct"] = 100 * (sink - true_sink) / true_sink
     checks["sink_in_range"] = abs(sink - SINK_NOMINAL_A) <= SINK_BAND * SINK_NOMINAL_A
 
-    # exit frame clears everything
+    # exit frame clears everything, and the trim frame after it touches no test output
     end_high = max(max(window(t, line, leave + 1e-6, t[-1])) for line in sel + [sink_en, sink_on])
     figures["exit_test_max_v"] = end_high
     checks["exit_clears"] = end_high < 0.1 * vin
+
+    # the trim keeps its reset code through every test frame, then takes the trim frame's code
+    held = max(max(window(t, line, 0, load - 0.5 * period)) for line in trim + [trim_meas])
+    figures["trim_before_max_v"] = held
+    checks["trim_held_at_reset"] = held < 0.1 * vin
+    bits = [average(t, line, load + 2 * period, t[-1]) > high for line in trim]
+    code = sum(bit << index for index, bit in enumerate(bits)) - (16 if bits[3] else 0)
+    figures["trim_code_loaded"] = code
+    checks["trim_loaded"] = code == TRIM_LOADED and average(t, trim_meas, load + 2 * period, t[-1]) < 0.1 * vin
     return checks, figures
 
 
