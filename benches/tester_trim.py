@@ -72,7 +72,7 @@ def main():
 
     clock, data, windows, stop = sources(vdd)
     current = trim_search.pa_current(netlist)
-    saved = " ".join(term.lstrip("+-") for term in current.split())
+    saved = " ".join(term for term in current.split() if term.startswith("@"))
     deck = f"""* tester_trim: the trim's production procedure through the pins, VREF2 {plant * 1e3:+.1f} mV
 .include {header}
 .include {netlist}

@@ -75,7 +75,7 @@ def pa_current(netlist):
             terms.append(f"{'-' if into_drain == '+' else '+'}{vector}")
     if "vp" not in pins or not terms:
         raise BenchError(f"{netlist}: no ldo_pa device on VP")
-    return " ".join(terms)
+    return "0 " + " ".join(f"{term[0]} {term[1:]}" for term in terms)
 
 
 def deck(header, netlist, vdd, iload, cload, vref2, code, meas, analysis):
@@ -97,7 +97,10 @@ ren en_src en 1k
 xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
 iload vout 0 {iload}
 cext vout 0 {cload - 10e-12}
-.options klu noopiter
+* Gmin stepping drops the nodesets and settles in the reset state. Without stepping the operating
+* point starts from the nodesets, or falls back to ngspice's transient operating point, which
+* keeps them; the controller's outputs are read back after each point.
+.options gminsteps=0 srcsteps=0 klu
 
 .control
 set num_threads=1
