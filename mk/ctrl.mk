@@ -8,8 +8,9 @@ CTRL_INSTANCE := xchip.xctrl
 .PHONY: ctrl-netlist logic ctrl-smoke flow
 
 CTRL_CHANNELS := $(CTRL_BUILD)/ldo_ctrl_channel.nodeset
+CTRL_TRIM := $(CTRL_BUILD)/ldo_ctrl_trim.nodeset
 
-ctrl-netlist: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic $(CTRL_CHANNELS)
+ctrl-netlist: $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic $(CTRL_CHANNELS) $(CTRL_TRIM)
 
 # abc can hang without a writable TMPDIR and a known TERM
 $(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v &: rtl/ldo_ctrl.sv synth/ldo_ctrl.tcl $(CTRL_LIBERTY)
@@ -18,11 +19,11 @@ $(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v &: rtl/ldo_ctrl.sv synth/ld
 	rm -f $(CTRL_BUILD)/ldo_ctrl.json $(CTRL_BUILD)/ldo_ctrl.v
 	TMPDIR=/tmp TERM=xterm yosys -q -l $(CTRL_BUILD)/yosys.log -c synth/ldo_ctrl.tcl
 
-$(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic $(CTRL_CHANNELS) &: $(CTRL_BUILD)/ldo_ctrl.json scripts/ctrl_netlist.py $(CTRL_CELLS)
+$(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset $(CTRL_BUILD)/ldo_ctrl_test_state.ic $(CTRL_CHANNELS) $(CTRL_TRIM) &: $(CTRL_BUILD)/ldo_ctrl.json scripts/ctrl_netlist.py $(CTRL_CELLS)
 	python3 scripts/ctrl_netlist.py $(CTRL_BUILD)/ldo_ctrl.json -o $(CTRL_BUILD)/ldo_ctrl.spice \
 		--cells $(CTRL_CELLS) --nodeset $(CTRL_BUILD)/ldo_ctrl_reset.nodeset --instance $(CTRL_INSTANCE) \
 		--test-state-ic $(CTRL_BUILD)/ldo_ctrl_test_state.ic \
-		--channel-nodeset $(CTRL_CHANNELS)
+		--channel-nodeset $(CTRL_CHANNELS) --trim-nodeset $(CTRL_TRIM)
 
 logic:
 	@command -v iverilog >/dev/null 2>&1 || { echo "logic: iverilog not found" >&2; exit 1; }

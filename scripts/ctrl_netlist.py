@@ -37,6 +37,11 @@ TEST_Q = {cell: 1.0 - level for cell, level in RESET_Q.items()}
 RESET_RELEASED = {"reset_sync0", "reset_n"}
 # the deck's parameter that picks the SEL line held high by the channel nodesets
 CHANNEL_PARAMETER = "channel"
+# the trim register, LSB first, and the deck's parameters that set it in the trim nodesets
+TRIM_BITS = ("trim0", "trim1", "trim2", "trim3")
+TRIM_MEAS = "trim_meas"
+TRIM_CODE_PARAMETER = "trim_code"
+TRIM_MEAS_PARAMETER = "trim_meas"
 SEQUENTIAL = re.compile(r"__(df|dl[xr]|dlclkp|sdf|edf)")
 
 # junction estimate, as in the analog blocks: one contacted diffusion 0.29 um long a side
@@ -360,15 +365,18 @@ class Netlist:
         """.nodeset lines that put every flip-flop in its reset state."""
         return self._state_lines(".nodeset", "reset", path, vdd, lambda q: False)
 
-    def test_state_ic(self, path, vdd):
-        """.ic lines that put every flip-flop in the test-mode state, Q high."""
+    def test_state_ic(self, path, vdd, required=()):
+        """.ic lines that put every flip-flop in the test-mode state, Q high, with a flip-flop on
+        each of the required nets."""
+        missing = sorted(set(required) - self.flop_nets())
+        if missing:
+            raise NetlistError(f"no flip-flop drives {', '.join(missing)}")
         return self._state_lines(".ic", "test-mode", path, vdd, lambda q: True)
 
     def channel_nodesets(self, path, vdd, selects, high_nets, parameter):
         """.nodeset lines with each flip-flop of selects high when the deck's parameter equals its
         channel, the flip-flops on high_nets high, and the rest in reset."""
-        flop_nets = {pins["Q"] for _, kind, _, pins in self.instances if kind in RESET_NODES}
-        missing = sorted((set(selects) | set(high_nets)) - flop_nets)
+        missing = sorted((set(selects) | set(high_nets)) - self.flop_nets())
         if missing:
             raise NetlistError(f"no flip-flop drives {', '.join(missing)}")
 
@@ -378,6 +386,28 @@ class Netlist:
             return q in high_nets
 
         return self._state_lines(".nodeset", "reset", path, vdd, state)
+
+    def trim_nodesets(self, path, vdd, code_bits, meas_net, code_parameter, meas_parameter,
+                      high_nets):
+        """.nodeset lines with the flip-flops of code_bits (LSB first) at the two's complement of
+        the deck's code_parameter, the flip-flop on meas_net high when meas_parameter is 1, the
+        flip-flops on high_nets high, and the rest in reset."""
+        missing = sorted((set(code_bits) | {meas_net} | set(high_nets)) - self.flop_nets())
+        if missing:
+            raise NetlistError(f"no flip-flop drives {', '.join(missing)}")
+
+        # Bit i of the code is bit i of code + 2^n for n code bits, which ngspice gets with floor().
+        offset = 2 ** len(code_bits)
+        conditions = {net: f"floor(({code_parameter} + {offset}) / {2 ** index}) - "
+                           f"2 * floor(({code_parameter} + {offset}) / {2 ** (index + 1)}) == 1"
+                      for index, net in enumerate(code_bits)}
+        conditions[meas_net] = f"{meas_parameter} == 1"
+        return self._state_lines(".nodeset", "reset", path, vdd,
+                                 lambda q: conditions.get(q, q in high_nets))
+
+    def flop_nets(self):
+        """Q nets of the flip-flops whose reset state is known."""
+        return {pins["Q"] for _, kind, _, pins in self.instances if kind in RESET_NODES}
 
     def _state_lines(self, card, state, path, vdd, is_high):
         prefix = f"{path}." if path else ""
@@ -429,11 +459,17 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.8, help="VPWR level for the nodesets (V)")
     parser.add_argument("--hold-buffer", help="cell to place ahead of every flip-flop's D input")
     parser.add_argument("--test-state-ic",
-                        help="also write .ic lines that start every flip-flop in test mode (Q high)")
+                        help="also write .ic lines that start every flip-flop in test mode (Q high), "
+                             "the trim register at 1111 and measuring")
     parser.add_argument("--channel-nodeset", metavar="FILE",
                         help="also write .nodeset lines for test mode with the sink stopped and "
                              f"the SEL line high that the deck's parameter {CHANNEL_PARAMETER} "
                              "names (0 to 3)")
+    parser.add_argument("--trim-nodeset", metavar="FILE",
+                        help="also write .nodeset lines for the reset state, released, with the "
+                             f"trim code that the deck's parameter {TRIM_CODE_PARAMETER} names "
+                             f"(-8 to 7) and the measuring bit of its parameter "
+                             f"{TRIM_MEAS_PARAMETER} (0 or 1)")
     parser.add_argument("--test-state-vdd", type=float, default=1.0,
                         help="VPWR level for the test-state .ic lines, the power-up ramp's start (V)")
     args = parser.parse_args(argv)
@@ -453,9 +489,17 @@ def main(argv=None):
             selects = {f"sel{channel}": channel for channel in range(4)}
             channels = netlist.channel_nodesets(args.instance, args.vdd, selects,
                                                 {"sink_en"} | RESET_RELEASED, CHANNEL_PARAMETER)
+        trims = None
+        if args.trim_nodeset:
+            # The synchronised reset clears the measuring bit, so these hold it released.
+            trims = netlist.trim_nodesets(args.instance, args.vdd, TRIM_BITS, TRIM_MEAS,
+                                          TRIM_CODE_PARAMETER, TRIM_MEAS_PARAMETER,
+                                          RESET_RELEASED)
         test_state = None
         if args.test_state_ic:
-            test_state = netlist.test_state_ic(args.instance, args.test_state_vdd)
+            # the trim register at 1111 (-1) and measuring, for the power-on reset to clear
+            test_state = netlist.test_state_ic(args.instance, args.test_state_vdd,
+                                               TRIM_BITS + (TRIM_MEAS,))
     except NetlistError as error:
         print(f"ctrl_netlist: error: {error}", file=sys.stderr)
         return 1
@@ -470,9 +514,15 @@ def main(argv=None):
         write_seed_file(args.channel_nodeset, args.json, channels,
                         f"Test mode on the channel that the parameter {CHANNEL_PARAMETER} names, "
                         f"sink stopped, of {args.top} at {where}, VPWR {args.vdd:g} V")
+    if trims is not None:
+        write_seed_file(args.trim_nodeset, args.json, trims,
+                        f"Reset state, released, with the trim code of the parameter "
+                        f"{TRIM_CODE_PARAMETER} and the measuring bit of the parameter "
+                        f"{TRIM_MEAS_PARAMETER}, of {args.top} at {where}, VPWR {args.vdd:g} V")
     if test_state is not None:
         write_seed_file(args.test_state_ic, args.json, test_state,
                         f"Test-mode state (Q high) of every flip-flop of {args.top} at {where}, "
+                        f"trim code 1111 and trim_meas high among them, "
                         f"VPWR {args.test_state_vdd:g} V")
     print(f"ctrl_netlist: {len(netlist.instances)} cells written to {args.output}")
     return 0

@@ -2,16 +2,20 @@
 """ngspice TCLK and TDI sources for a list of test-controller frames.
 
 Items, in order on the wire:
-  good:CH:RUN:TEST      frame with the key, channel CH (0 to 3), sink-run and test-mode bits
+  good:CH:RUN:TEST      test frame with channel CH (0 to 3), sink-run and test-mode bits
   exit                  good:0:0:0
-  wrongkey:KEY[:CH:RUN:TEST]   frame with another 4-bit key (MSB first), by default 0:0:1
-  cut:N[:CH:RUN:TEST]   the first N bits (1 to 8) of a frame, by default 0:0:1
+  wrongkey:KEY[:CH:RUN:TEST]   test frame with a wrong 4-bit key (MSB first), by default 0:0:1
+  cut:N[:CH:RUN:TEST]   the first N bits (1 to 8) of a test frame, by default 0:0:1
+  trim:CODE:MEAS        trim frame with code CODE (-8 to 7) and measuring bit MEAS (0 or 1)
+  trimwrongkey:KEY[:CODE:MEAS]   trim frame with a wrong 4-bit key, by default -1:1
+  trimcut:N[:CODE:MEAS]   the first N bits (1 to 10) of a trim frame, by default -1:1
   idle:N                N zeros
   bits:B...             raw bits, for stray edges
 
-Zeros are added ahead of each frame item so that its start bit follows at least --gap zeros.
-Each frame's last-bit time is also written as .param frameN_last (N from 1), for bench sources
-that must follow the frames.
+The test key is 1010 and the trim key 0101, and a wrong key is neither. A test frame takes 9 bits
+and a trim frame 11, the last its stop bit. Zeros are added ahead of
+each frame item so that its start bit follows at least --gap zeros. Each frame's last-bit time is
+also written as .param frameN_last (N from 1), for bench sources that must follow the frames.
 """
 
 import argparse
@@ -19,7 +23,9 @@ import re
 import sys
 
 KEY = "1010"
+TRIM_KEY = "0101"
 FRAME_BITS = 9
+TRIM_BITS = 11
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -56,8 +62,12 @@ def frame_bits(key, channel, run, test):
     return "1" + key + format(channel, "02b") + str(run) + str(test)
 
 
+def trim_bits(key, code, meas):
+    return "1" + key + format(code & 0xF, "04b") + str(meas) + "1"
+
+
 def _integer(text, low, high, what, item):
-    if not re.fullmatch(r"[0-9]+", text) or not low <= int(text) <= high:
+    if not re.fullmatch(r"-?[0-9]+", text) or not low <= int(text) <= high:
         raise FrameError(f"{item}: {what} must be an integer from {low} to {high}")
     return int(text)
 
@@ -73,51 +83,77 @@ def _fields(fields, item):
             _integer(fields[2], 0, 1, "test mode", item))
 
 
+def _trim_fields(fields, item):
+    """CODE and MEAS from the rest of an item, -1:1 when absent."""
+    if not fields:
+        return -1, 1
+    if len(fields) != 2:
+        raise FrameError(f"{item}: expected CODE:MEAS")
+    return (_integer(fields[0], -8, 7, "the code", item),
+            _integer(fields[1], 0, 1, "the measuring bit", item))
+
+
 def parse_item(item):
-    """One item as (bits, is_frame)."""
+    """One item as (bits, span), span being the bits a frame takes on the wire and 0 for others."""
     kind, *fields = item.split(":")
     if kind == "good":
         if len(fields) != 3:
             raise FrameError(f"{item}: expected good:CH:RUN:TEST")
-        return frame_bits(KEY, *_fields(fields, item)), True
+        return frame_bits(KEY, *_fields(fields, item)), FRAME_BITS
     if kind == "exit":
         if fields:
             raise FrameError(f"{item}: exit takes no fields")
-        return frame_bits(KEY, 0, 0, 0), True
+        return frame_bits(KEY, 0, 0, 0), FRAME_BITS
     if kind == "wrongkey":
         if not fields or not re.fullmatch(r"[01]{4}", fields[0]):
             raise FrameError(f"{item}: expected a 4-bit key such as wrongkey:0110")
-        if fields[0] == KEY:
-            raise FrameError(f"{item}: {KEY} is the right key")
-        return frame_bits(fields[0], *_fields(fields[1:], item)), True
+        if fields[0] in (KEY, TRIM_KEY):
+            raise FrameError(f"{item}: {fields[0]} is the key of a test or trim frame")
+        return frame_bits(fields[0], *_fields(fields[1:], item)), FRAME_BITS
     if kind == "cut":
         if not fields:
             raise FrameError(f"{item}: expected cut:N")
         length = _integer(fields[0], 1, FRAME_BITS - 1, "the length", item)
-        return frame_bits(KEY, *_fields(fields[1:], item))[:length], True
+        return frame_bits(KEY, *_fields(fields[1:], item))[:length], FRAME_BITS
+    if kind == "trim":
+        if len(fields) != 2:
+            raise FrameError(f"{item}: expected trim:CODE:MEAS")
+        return trim_bits(TRIM_KEY, *_trim_fields(fields, item)), TRIM_BITS
+    if kind == "trimwrongkey":
+        if not fields or not re.fullmatch(r"[01]{4}", fields[0]):
+            raise FrameError(f"{item}: expected a 4-bit key such as trimwrongkey:0100")
+        if fields[0] in (KEY, TRIM_KEY):
+            raise FrameError(f"{item}: {fields[0]} is the key of a test or trim frame")
+        return trim_bits(fields[0], *_trim_fields(fields[1:], item)), TRIM_BITS
+    if kind == "trimcut":
+        if not fields:
+            raise FrameError(f"{item}: expected trimcut:N")
+        length = _integer(fields[0], 1, TRIM_BITS - 1, "the length", item)
+        return trim_bits(TRIM_KEY, *_trim_fields(fields[1:], item))[:length], TRIM_BITS
     if kind == "idle":
         if len(fields) != 1:
             raise FrameError(f"{item}: expected idle:N")
-        return "0" * _integer(fields[0], 0, 100000, "the count", item), False
+        return "0" * _integer(fields[0], 0, 100000, "the count", item), 0
     if kind == "bits":
         if len(fields) != 1 or not re.fullmatch(r"[01]+", fields[0]):
             raise FrameError(f"{item}: expected bits: followed by 0s and 1s")
-        return fields[0], False
+        return fields[0], 0
     raise FrameError(f"unknown item '{item}'")
 
 
 def build_stream(items, gap=8):
     """The bit stream and, for each frame item, its name and the index of its last bit.
 
-    A cut-off frame's last bit is the one the idle zeros complete, nine bits after its start."""
+    A cut-off frame's last bit is the one the idle zeros complete, eight bits after the start of a
+    test frame and ten after that of a trim frame."""
     stream = ""
     frames = []
     for item in items:
-        bits, is_frame = parse_item(item)
-        if is_frame:
+        bits, span = parse_item(item)
+        if span:
             zeros = len(stream) - len(stream.rstrip("0"))
             stream += "0" * max(0, gap - zeros)
-            frames.append((item, len(stream) + FRAME_BITS - 1))
+            frames.append((item, len(stream) + span - 1))
         stream += bits
     if frames:
         stream += "0" * max(0, frames[-1][1] + 1 - len(stream))

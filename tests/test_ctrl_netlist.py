@@ -2,6 +2,8 @@
 
 import importlib.util
 import json
+import math
+import re
 from pathlib import Path
 
 import pytest
@@ -420,3 +422,109 @@ def test_channel_of_design_without_its_flops_fails(tmp_path, cells, capsys):
     assert "no flip-flop drives reset_n, reset_sync0, sel0, sel1, sel2, sel3, sink_en" in (
         capsys.readouterr().err)
     assert not (tmp_path / "c.nodeset").exists()
+
+
+def trim_design():
+    """The tiny design with flops on trim0..3 and trim_meas (ports), reset_sync0 and reset_n."""
+    design = tiny_design()
+    module = design["modules"]["tiny"]
+    flops = {"trim0": 30, "trim1": 31, "trim2": 32, "trim3": 33, "trim_meas": 34,
+             "reset_sync0": 35, "reset_n": 36}
+    for net, bit in flops.items():
+        module["cells"][f"{net}_reg"] = {
+            "type": "sky130_fd_sc_hd__dfrtp_1",
+            "connections": {"CLK": [2], "D": [3], "RESET_B": [7], "Q": [bit]},
+        }
+        if net.startswith("trim"):
+            module["ports"][net] = {"direction": "output", "bits": [bit]}
+        else:
+            module["netnames"][net] = {"hide_name": 0, "bits": [bit]}
+    return design
+
+
+def nodeset_lines(path):
+    return {line.split(".")[3]: line for line in path.read_text().splitlines()
+            if line.startswith(".nodeset")}
+
+
+def high_when(line, parameter, value):
+    """Whether a nodeset line's first node, the latch's master, is high with the parameter at value.
+
+    The condition is ngspice's but reads the same in Python once floor is math.floor."""
+    level = re.match(r"\.nodeset v\([^)]*\)=(\{[^}]*\}|\S+)", line).group(1)
+    if not level.startswith("{"):
+        return float(level) > 0
+    condition = re.fullmatch(r"\{(.*) \? 1\.8 : 0\}", level).group(1)
+    return eval(condition, {"floor": math.floor, parameter: value})
+
+
+def test_trim_nodeset_file(tmp_path, cells):
+    source = write_json(tmp_path, trim_design())
+    nodeset = tmp_path / "trim.nodeset"
+    assert ctrl_netlist.main([str(source), "-o", str(tmp_path / "tiny.spice"), "--top", "tiny",
+                              "--cells", str(cells), "--trim-nodeset", str(nodeset)]) == 0
+
+    text = nodeset.read_text().splitlines()
+    assert text[1] == ("* Reset state, released, with the trim code of the parameter trim_code and "
+                       "the measuring bit of the parameter trim_meas, of tiny at xchip.xctrl, "
+                       "VPWR 1.8 V")
+    lines = nodeset_lines(nodeset)
+    assert lines["xtrim_meas_reg"] == (
+        ".nodeset v(xchip.xctrl.xtrim_meas_reg.a_1108_47#)={trim_meas == 1 ? 1.8 : 0} "
+        "v(xchip.xctrl.xtrim_meas_reg.a_1283_21#)={trim_meas == 1 ? 0 : 1.8}")
+    assert lines["xtrim0_reg"] == (
+        ".nodeset v(xchip.xctrl.xtrim0_reg.a_1108_47#)="
+        "{floor((trim_code + 16) / 1) - 2 * floor((trim_code + 16) / 2) == 1 ? 1.8 : 0} "
+        "v(xchip.xctrl.xtrim0_reg.a_1283_21#)="
+        "{floor((trim_code + 16) / 1) - 2 * floor((trim_code + 16) / 2) == 1 ? 0 : 1.8}")
+    # the reset released, so that the measuring bit holds, and the rest in reset
+    assert lines["xreset_n_reg"].endswith("v(xchip.xctrl.reset_n)=1.8")
+    assert lines["xreset_sync0_reg"].endswith("v(xchip.xctrl.reset_sync0)=1.8")
+    assert lines["xstate_reg"].endswith("v(xchip.xctrl.state)=0")
+    assert lines["xy_0__reg"] == (".nodeset v(xchip.xctrl.xy_0__reg.a_1108_47#)=0 "
+                                  "v(xchip.xctrl.xy_0__reg.a_1283_21#)=1.8")
+
+
+@pytest.mark.parametrize("code", range(-8, 8))
+def test_trim_nodeset_follows_every_code(tmp_path, cells, code):
+    source = write_json(tmp_path, trim_design())
+    nodeset = tmp_path / "trim.nodeset"
+    assert ctrl_netlist.main([str(source), "-o", str(tmp_path / "tiny.spice"), "--top", "tiny",
+                              "--cells", str(cells), "--trim-nodeset", str(nodeset)]) == 0
+    lines = nodeset_lines(nodeset)
+    levels = [high_when(lines[f"xtrim{bit}_reg"], "trim_code", code) for bit in range(4)]
+    assert levels == [bool((code & 0xF) >> bit & 1) for bit in range(4)]
+    assert [high_when(lines["xtrim_meas_reg"], "trim_meas", meas) for meas in (0, 1)] == [False, True]
+
+
+def test_trim_of_design_without_its_flops_fails(tmp_path, cells, capsys):
+    source = write_json(tmp_path, tiny_design())
+    assert ctrl_netlist.main([str(source), "-o", str(tmp_path / "tiny.spice"), "--top", "tiny",
+                              "--cells", str(cells),
+                              "--trim-nodeset", str(tmp_path / "t.nodeset")]) == 1
+    assert ("no flip-flop drives reset_n, reset_sync0, trim0, trim1, trim2, trim3, trim_meas"
+            in capsys.readouterr().err)
+    assert not (tmp_path / "t.nodeset").exists()
+
+
+def test_test_state_file_holds_the_trim_register_high(tmp_path, cells):
+    source = write_json(tmp_path, trim_design())
+    ic = tmp_path / "test_state.ic"
+    assert ctrl_netlist.main([str(source), "-o", str(tmp_path / "tiny.spice"), "--top", "tiny",
+                              "--cells", str(cells), "--test-state-ic", str(ic)]) == 0
+    text = ic.read_text().splitlines()
+    assert text[1] == ("* Test-mode state (Q high) of every flip-flop of tiny at xchip.xctrl, "
+                       "trim code 1111 and trim_meas high among them, VPWR 1 V")
+    lines = {line.split(".")[3]: line for line in text if line.startswith(".ic")}
+    for net in ("trim0", "trim1", "trim2", "trim3", "trim_meas"):
+        assert lines[f"x{net}_reg"] == (f".ic v(xchip.xctrl.x{net}_reg.a_1108_47#)=1 "
+                                        f"v(xchip.xctrl.x{net}_reg.a_1283_21#)=0")
+
+
+def test_test_state_of_design_without_trim_fails(tmp_path, cells, capsys):
+    source = write_json(tmp_path, tiny_design())
+    assert ctrl_netlist.main([str(source), "-o", str(tmp_path / "tiny.spice"), "--top", "tiny",
+                              "--cells", str(cells),
+                              "--test-state-ic", str(tmp_path / "t.ic")]) == 1
+    assert "no flip-flop drives trim0, trim1, trim2, trim3, trim_meas" in capsys.readouterr().err
+    assert not (tmp_path / "t.ic").exists()

@@ -51,7 +51,8 @@ def test_frame_times_as_parameters():
 
 
 def test_tdi_sampled_on_rising_edges():
-    items = ["good:2:1:1", "idle:3", "wrongkey:0110:3:0:1", "cut:6", "bits:1", "exit"]
+    items = ["good:2:1:1", "idle:3", "wrongkey:0110:3:0:1", "cut:6", "bits:1", "exit",
+             "trim:-3:1", "trimwrongkey:1001", "trimcut:8:5:0"]
     period, start = 250e-9, 2e-6
     text = frames.source_text(items, period=period, edge=10e-9, start=start)
     stream, _ = frames.build_stream(items)
@@ -75,12 +76,57 @@ def test_frame_bits_and_gaps():
 
 
 def test_wrongkey_defaults_to_test_mode_on():
-    bits, is_frame = frames.parse_item("wrongkey:0110")
-    assert (bits, is_frame) == ("1" + "0110" + "00" + "0" + "1", True)
+    assert frames.parse_item("wrongkey:0110") == ("1" + "0110" + "00" + "0" + "1", 9)
 
 
-@pytest.mark.parametrize("item", ["good:4:0:1", "good:1:1", "wrongkey:1010", "wrongkey:011",
-                                  "cut:9", "cut:0", "idle:-1", "bits:12", "start"])
+@pytest.mark.parametrize("code, pattern", [(-8, "1000"), (-5, "1011"), (-1, "1111"), (0, "0000"),
+                                           (1, "0001"), (6, "0110"), (7, "0111")])
+def test_trim_frame_bits(code, pattern):
+    # start, key 0101, the code in two's complement MSB first, measuring bit, stop bit
+    assert frames.parse_item(f"trim:{code}:1") == ("1" + "0101" + pattern + "1" + "1", 11)
+    assert frames.parse_item(f"trim:{code}:0") == ("1" + "0101" + pattern + "0" + "1", 11)
+
+
+def test_every_trim_code_round_trips():
+    for code in range(-8, 8):
+        bits, _ = frames.parse_item(f"trim:{code}:0")
+        value = int(bits[5:9], 2)
+        assert value - 16 * (value >= 8) == code
+
+
+def test_trim_wrong_key_and_cut_frames():
+    assert frames.parse_item("trimwrongkey:0100") == ("1" + "0100" + "1111" + "1" + "1", 11)
+    assert frames.parse_item("trimwrongkey:1101:3:0") == ("1" + "1101" + "0011" + "0" + "1", 11)
+    assert frames.parse_item("trimcut:10") == ("1" + "0101" + "1111" + "1", 11)
+    assert frames.parse_item("trimcut:7:-6:0") == ("1" + "0101" + "10", 11)
+    assert frames.parse_item("trimcut:1") == ("1", 11)
+
+
+def test_trim_frame_last_bits_and_gaps():
+    stream, last = frames.build_stream(["trim:-6:1", "trimcut:6", "exit", "trimwrongkey:0001:2:0"])
+    trim = "1" + "0101" + "1010" + "1" + "1"
+    exit_frame = "1" + "1010" + "00" + "0" + "0"
+    # The trim frame ends on its stop bit. The cut trim frame's last bit is the stop bit's place,
+    # which the zeros ahead of the exit frame fill.
+    assert stream == ("0" * 8 + trim + "0" * 8 + "101011" + "0" * 8 + exit_frame + "0" * 3
+                      + "1" + "0001" + "0010" + "0" + "1")
+    assert last == [("trim:-6:1", 18), ("trimcut:6", 37), ("exit", 49),
+                    ("trimwrongkey:0001:2:0", 63)]
+
+
+def test_trim_frame_times_as_parameters():
+    text = frames.source_text(["idle:4", "trim:7:1", "trimcut:3"], period=250e-9, start=1e-6)
+    # the trim frame's stop bit is bit 18, and the cut frame's place of a stop bit is bit 37
+    assert re.findall(r"^\.param (\S+)=(\S+)$", text, re.MULTILINE) == [
+        ("frame1_last", "5500n"), ("frame2_last", "10250n")]
+
+
+@pytest.mark.parametrize("item", ["good:4:0:1", "good:1:1", "wrongkey:1010", "wrongkey:0101",
+                                  "wrongkey:011", "cut:9", "cut:0", "idle:-1", "bits:12", "start",
+                                  "trim:8:0", "trim:-9:0", "trim:1", "trim:1:2", "trim:+1:0",
+                                  "trim:1:1:1", "trimwrongkey:0101", "trimwrongkey:1010",
+                                  "trimwrongkey:01", "trimwrongkey:0100:1", "trimcut:11",
+                                  "trimcut:0", "trimcut:4:8:0", "trimcut"])
 def test_wrong_item_fails(item):
     with pytest.raises(frames.FrameError):
         frames.parse_item(item)
