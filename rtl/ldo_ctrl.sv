@@ -58,8 +58,8 @@ module ldo_ctrl (
     logic       test_accept;
     logic       trim_accept;
 
-    // payload keeps the last seven bits of a frame: bits 1 to 7 on bit 8, and bits 3 to 9 (the code
-    // and the measuring bit) on the stop bit.
+    // payload keeps the last seven bits of a frame, which are bits 1 to 7 on bit 8 and bits 3 to 9
+    // (the code and the measuring bit) on the stop bit.
     assign start       = (bit_count == 4'd0) && tdi && (zero_run == IDLE_ZEROS);
     assign key_end     = (bit_count == KEY_END);
     assign trim_frame  = key_end && (payload[6:3] == TRIM_KEY);

@@ -48,8 +48,8 @@ module tb_ldo_ctrl_reset;
     task automatic note_unknown(input string how);
         unknown++;
         if (unknown <= REPORT_LIMIT)
-            $display("unknown output %s at %0t in %s: sel %b sink_on %b sink_en %b trim %b trim_meas %b",
-                     how, $time, phase, sel, sink_on, sink_en, trim, trim_meas);
+            $display({"unknown output %s at %0t in %s: sel %b sink_on %b sink_en %b trim %b ",
+                      "trim_meas %b"}, how, $time, phase, sel, sink_on, sink_en, trim, trim_meas);
     endtask
 
     always @(outputs)
