@@ -9,6 +9,7 @@
 * small) after 7.5 minutes; with them it finishes in seconds.
 .nodeset v(xchip.xtop.ramp)={vdd} v(xchip.xtop.xss.hold)=0 v(xchip.vin_ok)={vdd}
 .nodeset v(xchip.xtop.ref1)=0.5 v(xchip.xtop.ref2)=0.5 v(xchip.xtop.reft)=0.5
+.nodeset v(xchip.xtop.xtrim.done)={vdd} v(xchip.xtop.xtrim.rampb)=0 v(xchip.xtop.xtrim.tap)=0.5
 
 vin vin 0 {vdd}
 ven en_src 0 {vdd}
@@ -23,10 +24,11 @@ vinj vfba vfbd dc 0 ac 0
 iinj 0 vfbd dc 0 ac 0
 
 * Without stepping the operating point starts from the nodesets. Gmin stepping drops them and
-* settles in the reset state. On ff_hot Newton alone does not converge and ngspice falls back to
-* its transient operating point, which keeps the state and finishes in seconds with KLU (minutes
-* without it). The check above the AC runs makes sure that the state held.
-.options gminsteps=0 srcsteps=0 klu
+* settles in the reset state. With the trim in place, Newton's default 100 iterations did not
+* converge on ff_hot, and ngspice's transient operating point, its fallback, went to NaN after
+* 12 minutes. With 1000 iterations Newton converges there. The check above the AC runs makes sure
+* that the state held.
+.options gminsteps=0 srcsteps=0 klu itl1=1000
 
 * the channel, for the checks of the operating point
 .csparam channel = {channel}

@@ -45,7 +45,7 @@ save v(vin) v(vout) v(atest) v(xchip.sel0) v(xchip.sel1) v(xchip.sel2) v(xchip.s
 + @m.xchip.xtop.xsink.xm6.msky130_fd_pr__nfet_01v8[id] @m.xchip.xtop.xsink.xm7.msky130_fd_pr__nfet_01v8[id]
 + @m.xchip.xtop.xsink.xm8.msky130_fd_pr__nfet_01v8[id] @m.xchip.xtop.xsink.xm9.msky130_fd_pr__nfet_01v8[id]
 * 3 ns step ceiling, with the controller's step aid; 1 ns without it
-tran 10n 44u 0 3n
+tran 10n 48.5u 0 3n
 
 * true sink current, the drain currents of the ten mirror slices
 let isink_true = @m.xchip.xtop.xsink.xm0.msky130_fd_pr__nfet_01v8[id]

@@ -3,11 +3,13 @@
 
 TCLK runs only while frames go out and stops while the chip settles, so that the 80 us wait for
 the trim's filter costs no clock edges. The tester reads VOUT in normal mode at code 0, then in
-measuring mode at codes 0 and +7, and again in normal mode at +7. The code at which the two modes
-would read the same is found by a straight line through the two measuring-mode reads. The
-transistors' own null comes from the parallel amplifier's current into VP at the two normal reads.
+measuring mode at codes 0 and +7. Normal mode's VOUT does not move with the code, so the code at
+which the two modes would read the same is found by a straight line through the two measuring-mode
+reads. The transistors' own null comes from the parallel amplifier's current into VP in normal
+mode at code 0 and, after a last frame, at +7.
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -26,9 +28,9 @@ HIGH_CODE = 7
 # frames, then the time the chip is left to settle; each read is the last microsecond of a wait
 STEPS = [
     ("normal_0", ["idle:36"], 4e-6),
-    ("measuring_0", ["trim:0:1"], 10e-6),
-    ("measuring_high", [f"trim:{HIGH_CODE}:1"], 80e-6),
-    ("normal_high", [f"trim:{HIGH_CODE}:0"], 10e-6),
+    ("measuring_0", ["trim:0:1", "idle:1"], 10e-6),
+    ("measuring_high", [f"trim:{HIGH_CODE}:1", "idle:1"], 80e-6),
+    ("normal_high", [f"trim:{HIGH_CODE}:0", "idle:1"], 40e-6),
 ]
 
 
@@ -72,7 +74,7 @@ def main():
 
     clock, data, windows, stop = sources(vdd)
     current = trim_search.pa_current(netlist)
-    saved = " ".join(term for term in current.split() if term.startswith("@"))
+    saved = " ".join(re.findall(r"@m\.[^\[]+\[id\]", current))
     deck = f"""* tester_trim: the trim's production procedure through the pins, VREF2 {plant * 1e3:+.1f} mV
 .include {header}
 .include {netlist}
@@ -110,7 +112,7 @@ wrdata wave.txt v(vout) pa_current code_read meas_read
 .endc
 .end
 """
-    trim_search.run(folder, "tester_trim", deck)
+    trim_search.run_log(folder, "tester_trim", deck, timeout=3600)
     table = np.loadtxt(os.path.join(folder, "wave.txt"), skiprows=1)
     time, vout, pa, code, meas = (table[:, column] for column in range(5))
 
@@ -130,7 +132,7 @@ wrdata wave.txt v(vout) pa_current code_read meas_read
         print(f"{name}_pa_current_na = {reads[name][1]:.2f}")
 
     low = reads["measuring_0"][0] - reads["normal_0"][0]
-    high = reads["measuring_high"][0] - reads["normal_high"][0]
+    high = reads["measuring_high"][0] - reads["normal_0"][0]
     if high == low:
         raise trim_search.BenchError("the measuring-mode reads do not move with the code")
     step_mv = 1e3 * (high - low) / HIGH_CODE

@@ -66,30 +66,39 @@ def pa_current(netlist):
         model = next((field for field in fields[5:] if "fet" in field.lower() and "=" not in field), None)
         if model is None:
             continue
-        # ngspice gives both kinds id as the current that flows in their conducting direction
-        vector = f"@m.{PA_PATH}.{fields[0].lower()}.m{model.lower()}[id]"
-        into_drain = "+" if "pfet" in model.lower() else "-"
-        if fields[1].lower() == "vp":
-            terms.append(f"{into_drain}{vector}")
-        if fields[3].lower() == "vp":
-            terms.append(f"{'-' if into_drain == '+' else '+'}{vector}")
+        # Only pfets from VIN and nfets to VSS drive VP, so each current's direction follows from
+        # its kind, whichever terminal extraction named the drain.
+        if "vp" in (fields[1].lower(), fields[3].lower()):
+            vector = f"abs(@m.{PA_PATH}.{fields[0].lower()}.m{model.lower()}[id])"
+            terms.append(("+" if "pfet" in model.lower() else "-") + vector)
     if "vp" not in pins or not terms:
         raise BenchError(f"{netlist}: no ldo_pa device on VP")
     return "0 " + " ".join(f"{term[0]} {term[1:]}" for term in terms)
 
 
-def deck(header, netlist, vdd, iload, cload, vref2, code, meas, analysis):
+def deck(header, netlist, vdd, iload, cload, vref2, code, meas, analysis, start=None):
+    """One operating point, from the baseline's nodes and the controller's nodesets when start is
+    given, else from gmin stepping in the reset state."""
+    if start is None:
+        state = f""".include {ROOT}/build/ctrl/ldo_ctrl_reset.nodeset
+.options klu noopiter"""
+    else:
+        register = register_cards(code, meas, "xchip")
+        state = f"""{register}
+{solved_cards(start, register, "xchip")}
+* Gmin stepping drops the nodesets and settles in the reset state, so Newton starts from a solved
+* neighbour and the register's nodesets; the controller's outputs are read back. With the default
+* 100 iterations some measuring-mode points fell back to the transient operating point, which
+* took minutes.
+.options gminsteps=0 srcsteps=0 klu itl1=1000"""
     return f"""* trim search, code {code}, measuring mode {meas}
 .include {header}
 .include {netlist}
 .param vdd = {vdd}
 .include {ROOT}/cells/ldo_chip.spice
-.param trim_code = {code}
-.param trim_meas = {meas}
-.include {ROOT}/build/ctrl/ldo_ctrl_trim.nodeset
+{state}
 .include {ROOT}/benches/pins.inc
 .include {ROOT}/benches/idle.inc
-.nodeset v(xchip.xtop.ramp)={vdd} v(xchip.xtop.ref1)=0.5 v(xchip.xtop.ref2)={vref2} v(xchip.xtop.reft)={vref2}
 
 vin vin 0 {vdd} ac 1
 ven en_src 0 {vdd}
@@ -97,10 +106,6 @@ ren en_src en 1k
 xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
 iload vout 0 {iload}
 cext vout 0 {cload - 10e-12}
-* Gmin stepping drops the nodesets and settles in the reset state. Without stepping the operating
-* point starts from the nodesets, or falls back to ngspice's transient operating point, which
-* keeps them; the controller's outputs are read back after each point.
-.options gminsteps=0 srcsteps=0 klu
 
 .control
 set num_threads=1
@@ -112,10 +117,35 @@ op
 """
 
 
+def register_cards(code, meas, chip):
+    """The controller's nodesets with the trim register at code and the measuring bit at meas."""
+    with open(os.path.join(ROOT, "build", "ctrl", "ldo_ctrl_trim.nodeset")) as handle:
+        cards = handle.read()
+    cards = re.sub(r"\btrim_code\b", f"({code})", cards)
+    cards = re.sub(r"\btrim_meas\b", f"({meas})", cards)
+    return cards.replace("v(xchip.", f"v({chip}.")
+
+
+def solved_cards(start, register, chip):
+    """The baseline's nodesets inside a chip, less the nodes that the register's cards set and the
+    nets that the register drives."""
+    held = set(re.findall(r"v\(([^)]+)\)", register))
+    held |= {f"{chip}.trim{bit}" for bit in range(4)} | {f"{chip}.trim_meas"}
+    cards = []
+    with open(start) as handle:
+        for line in handle:
+            if not line.startswith(".nodeset v(xchip."):
+                continue
+            line = line.replace("v(xchip.", f"v({chip}.")
+            if line.split("v(", 1)[1].split(")", 1)[0] not in held:
+                cards.append(line)
+    return "".join(cards)
+
+
 OP_PRINTS = """let code_read = (v(xchip.trim0) + 2*v(xchip.trim1) + 4*v(xchip.trim2) - 8*v(xchip.trim3))/{vdd}
 let meas_read = v(xchip.trim_meas)/{vdd}
 let vout_v = v(vout)
-let pa_current_na = 1e9*({pa_current})
+let pa_current_na = 1e9*({current})
 echo "code_read = $&code_read"
 echo "meas_read = $&meas_read"
 echo "vout_v = $&vout_v"
@@ -130,16 +160,20 @@ echo "psr_100k_db = $&psr_100k"
 
 
 def run(folder, name, text):
+    return {key: number(value) for key, value in FIGURE.findall(run_log(folder, name, text))}
+
+
+def run_log(folder, name, text, timeout=900):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
     try:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                text=True, timeout=900)
+                                text=True, timeout=timeout)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past 900 s") from None
+        raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
     log = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
@@ -148,7 +182,38 @@ def run(folder, name, text):
     for line in log.splitlines():
         if any(mark in line.lower() for mark in FAILURES):
             raise BenchError(f"{name}: {line.strip()}")
-    return {key: number(value) for key, value in FIGURE.findall(log)}
+    return log
+
+
+BASELINE = """set filetype=ascii
+write baseline.raw
+"""
+
+
+def baseline_nodesets(folder, raw_name, nodeset_name):
+    """.nodeset lines for every node of a solved operating point."""
+    with open(os.path.join(folder, raw_name)) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        start = lines.index("Variables:") + 1
+        values_at = next(index for index, line in enumerate(lines) if line.startswith("Values:"))
+    except (StopIteration, ValueError):
+        raise BenchError(f"{raw_name}: not an ascii raw file") from None
+    names = [lines[start + index].split()[1] for index in range(count)]
+    kinds = [lines[start + index].split()[2] for index in range(count)]
+    numbers = " ".join(lines[values_at + 1:]).split()
+    values = [float(value) for value in numbers[1:1 + count]]
+    if len(values) != count:
+        raise BenchError(f"{raw_name}: {len(values)} values for {count} variables")
+    cards = [f".nodeset {name}={value:.6g}" for name, kind, value in zip(names, kinds, values)
+             if kind == "voltage" and name.startswith("v(") and not name.startswith("v(m.")
+             and "body)" not in name]
+    if not cards:
+        raise BenchError(f"{raw_name}: no node voltages")
+    with open(os.path.join(folder, nodeset_name), "w") as handle:
+        handle.write("\n".join(cards) + "\n")
+    return os.path.join(folder, nodeset_name)
 
 
 def figures(found, names, name):
@@ -174,19 +239,35 @@ def main():
     vref2 = 0.5 + plant
     os.makedirs(folder, exist_ok=True)
 
-    prints = OP_PRINTS.format(vdd=vdd, pa_current=pa_current(netlist))
+    run(folder, "baseline", deck(header, netlist, vdd, iload, cload, vref2, 0, 0, BASELINE))
+    start = baseline_nodesets(folder, "baseline.raw", "baseline.nodeset")
+
+    prints = OP_PRINTS.format(vdd=vdd, current=pa_current(netlist))
+    # Each point starts from the solution of its neighbour in the same mode, since Newton alone
+    # cannot move VOUT far in measuring mode. The measuring mode starts at code 0 from the
+    # normal-mode solution there and walks up, then down.
+    order = [(0, code) for code in CODES] + [(1, code) for code in range(0, 8)] + \
+        [(1, code) for code in range(-1, -9, -1)]
     readings = {}
-    for meas in (0, 1):
-        for code in CODES:
-            name = f"op_{'meas' if meas else 'normal'}_{code + 8:02d}"
-            found = run(folder, name, deck(header, netlist, vdd, iload, cload, vref2, code, meas,
-                                           prints))
-            code_read, meas_read, vout, current = figures(
-                found, ["code_read", "meas_read", "vout_v", "pa_current_na"], name)
-            if abs(code_read - code) > 0.1 or abs(meas_read - meas) > 0.1:
-                raise BenchError(f"{name}: the controller holds code {code_read:.2f} and measuring "
-                                 f"bit {meas_read:.2f}, not {code} and {meas}")
-            readings[meas, code] = (vout, current)
+    solutions = {}
+    for meas, code in order:
+        name = f"op_{'measuring' if meas else 'normal'}_{code + 8:02d}"
+        if meas and code == 0:
+            begin = solutions[0, 0]
+        elif meas:
+            begin = solutions[1, code - 1 if code > 0 else code + 1]
+        else:
+            begin = start
+        analysis = prints + BASELINE.replace("baseline.raw", name + ".raw")
+        found = run(folder, name, deck(header, netlist, vdd, iload, cload, vref2, code, meas,
+                                       analysis, begin))
+        solutions[meas, code] = baseline_nodesets(folder, name + ".raw", name + ".nodeset")
+        code_read, meas_read, vout, current = figures(
+            found, ["code_read", "meas_read", "vout_v", "pa_current_na"], name)
+        if abs(code_read - code) > 0.1 or abs(meas_read - meas) > 0.1:
+            raise BenchError(f"{name}: the controller holds code {code_read:.2f} and measuring "
+                             f"bit {meas_read:.2f}, not {code} and {meas}")
+        readings[meas, code] = (vout, current)
 
     differences = [readings[1, code][0] - readings[0, code][0] for code in CODES]
     currents = [readings[0, code][1] for code in CODES]
@@ -201,7 +282,7 @@ def main():
 
     for label, code in (("untrimmed", 0), ("trimmed", found_code)):
         found = run(folder, f"ac_{label}", deck(header, netlist, vdd, iload, cload, vref2, code, 0,
-                                                 AC_PRINTS))
+                                                 AC_PRINTS, start))
         (psr,) = figures(found, ["psr_100k_db"], f"ac_{label}")
         print(f"psr_{label}_100k_db = {psr}")
 

@@ -392,3 +392,21 @@ caught up.
 Fix: an inverter with a weak nfet puts a trip near 0.7 VIN on the ramp, and its buffered output
 closes both switches only after both references have arrived. The same runs then gave 1.208 to
 1.213 V at ff_hot and ss_cold.
+
+Operating points that start from nodesets fell back to the transient operating point
+-----------------------------------------------------------------------------------
+
+The trim search sets the trim register through nodesets on the controller's flip-flops, and the
+loop bench with a test channel sets the channel's flip-flops the same way. Both turn gmin and
+source stepping off, since stepping drops the nodesets. With the trim in place, Newton's default
+of 100 iterations often failed to converge, and ngspice fell back to its transient operating
+point. In the loop bench on ff_hot with channel 2 that fallback went to NaN after 12 minutes, and
+in the trim search some measuring-mode points took several minutes each (``signoff sim`` of
+loop_channel and trim_search, core extracted, tree of commit 2ad4c84 with the benches as they
+stood). Starting every point from a single solved baseline was not enough for the measuring mode,
+whose VOUT moves by up to 0.15 V over the codes.
+
+Fix: both benches allow Newton 1000 iterations (``itl1=1000``), and the trim search starts each
+point from the solution of its neighbour in the same mode. The loop bench then converged on
+ff_hot without the fallback, and a measuring-mode point that had run for minutes converged in
+10 s.

@@ -6,7 +6,7 @@ TESTER_BUILD := build/tester
 
 FRAMES += build/frames/tester.sp
 
-.PHONY: tester $(addprefix tester-,$(TESTER_CORNERS))
+.PHONY: tester $(addprefix tester-,$(TESTER_CORNERS)) $(addprefix tester-trim-,$(TESTER_CORNERS))
 
 build/frames/tester.sp: scripts/frames.py mk/tester.mk
 	@mkdir -p $(@D)
@@ -17,5 +17,10 @@ build/frames/tester.sp: scripts/frames.py mk/tester.mk
 $(addprefix tester-,$(TESTER_CORNERS)): tester-%: all
 	$(SIGNOFF) sim signoff/ldo.toml tester --corner $* -j 1 --out $(TESTER_BUILD)/$*
 
-tester: $(addprefix tester-,$(TESTER_CORNERS))
-	$(PYTHON) scripts/tester_table.py $(addprefix $(TESTER_BUILD)/,$(TESTER_CORNERS))
+# the trim's procedure with VREF2 planted 17 mV low and high
+$(addprefix tester-trim-,$(TESTER_CORNERS)): tester-trim-%: all
+	$(SIGNOFF) sim signoff/ldo.toml tester_trim --corner $* --at plant=-17m,17m -j 1 --out $(TESTER_BUILD)/trim/$*
+
+tester: $(addprefix tester-,$(TESTER_CORNERS)) $(addprefix tester-trim-,$(TESTER_CORNERS))
+	$(PYTHON) scripts/tester_table.py $(addprefix $(TESTER_BUILD)/,$(TESTER_CORNERS)) \
+		--trim $(addprefix $(TESTER_BUILD)/trim/,$(TESTER_CORNERS))

@@ -281,3 +281,41 @@ def test_table_fails_on_missing_and_garbled(tmp_path):
     assert run_table(short).returncode != 0
     garbled = write_post_log(tmp_path, "ff_hot", droop_mv="nan?")
     assert run_table(garbled).returncode != 0
+
+
+# trim table over corners
+
+def write_trim_log(root, corner, plant, **changes):
+    figures = {"code_found": -4, "code_true": -4, "null_from_pins": -3.71,
+               "null_from_transistors": -3.64, "vout_step_mv": 10.95}
+    figures.update(changes)
+    folder = root / "trim" / corner / "spec" / "tester_trim" / f"{corner}_plant_{plant}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    return str(root / "trim" / corner)
+
+
+def test_trim_table_rows_and_misses(tmp_path):
+    good = write_trim_log(tmp_path, "tt", "17m")
+    write_trim_log(tmp_path, "tt", "-17m", code_found=4, code_true=3, null_from_pins=3.6,
+                   null_from_transistors=3.4)
+    miss = write_trim_log(tmp_path, "ss_hot", "17m", code_found=-1, code_true=-4)
+    result = run_table("--trim", good, miss)
+    assert result.returncode == 0
+    lines = [line for line in result.stdout.splitlines() if line.startswith("| ")]
+    assert lines[1] == "| tt | -17m | +4 | +3 | +3.60 / +3.40 | 10.95 | within one step |"
+    assert lines[2].startswith("| tt | 17m | -4 | -4 |")
+    assert lines[3].startswith("| ss_hot | 17m | -1 | -4 |") and lines[3].endswith("| MISS |")
+    assert "miss at ss_hot with VREF2 17m" in result.stdout and "miss at tt" not in result.stdout
+
+
+def test_trim_table_fails_on_missing_and_garbled(tmp_path):
+    empty = tmp_path / "trim" / "tt" / "spec" / "tester_trim"
+    empty.mkdir(parents=True)
+    assert run_table("--trim", str(tmp_path / "trim" / "tt")).returncode != 0
+    garbled = write_trim_log(tmp_path, "ff_hot", "17m", code_found="x")
+    assert run_table("--trim", garbled).returncode != 0
+    short = write_trim_log(tmp_path, "ss_cold", "17m")
+    log = tmp_path / "trim" / "ss_cold" / "spec" / "tester_trim" / "ss_cold_plant_17m" / "command.log"
+    log.write_text(log.read_text().replace("code_true = -4\n", ""))
+    assert run_table("--trim", short).returncode != 0
