@@ -26,8 +26,10 @@ EDGE = 10e-9
 HIGH_CODE = 7
 
 # frames, then the time the chip is left to settle; each read is the last microsecond of a wait
+# The first read waits 60 us, since REFT comes out of the soft start a few mV under REF2 (the
+# parallel amplifier's gate capacitance against the filter's) and recovers through the filter.
 STEPS = [
-    ("normal_0", ["idle:36"], 4e-6),
+    ("normal_0", ["idle:36"], 60e-6),
     ("measuring_0", ["trim:0:1", "idle:1"], 10e-6),
     ("measuring_high", [f"trim:{HIGH_CODE}:1", "idle:1"], 80e-6),
     ("normal_high", [f"trim:{HIGH_CODE}:0", "idle:1"], 40e-6),

@@ -20,8 +20,8 @@ XMRD RAMP hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 
 * reference followers
 * lvt for a short dead time before REF moves. Once the ramp is done they are closed switches in
-* series with the pins' 10 kOhm and carry no DC current, so they add no offset. Their channel noise
-* is in the noise row.
+* series with the pins' 10 kOhm. XS1 carries no DC current and XS2 only the trim string's mismatch,
+* tens of nA, so they add no offset of note. Their channel noise is in the noise row.
 XS1 VREF1 RAMP REF1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XS2 VREF2 RAMP REF2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XD1 REF1 hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1

@@ -2,24 +2,32 @@
 .subckt ldo_trim VIN VSS PB RAMP REF2 REFT TRIM0 TRIM1 TRIM2 TRIM3
 
 * ramp done
-* The string draws its current through REF2's follower, so while the soft start runs it would hold
-* REF2 up to 70 mV behind REF1 and VOUT would overshoot by 38 mV (ff_hot). A weak nfet puts this
-* inverter's trip near 0.7 VIN, well after both references have arrived.
+* The string's current stays off while the soft start's ramp is low, since a sink without headroom
+* while REF2 is near ground would let the source push REF2 ahead of REF1. A weak nfet puts the
+* first inverter's trip near 0.6 VIN, as the references near their final level. Its output falls
+* as slowly as the ramp climbs, so two more inverters give the sharp pair that switches the
+* source and the sink at the same instant.
 XDN1 rampb RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1 ps=1
 XDP1 rampb RAMP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDN2 done rampb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
 XDP2 done rampb VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
+XDN3 doneb done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1 ps=1
+XDP3 doneb done VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=1.42 ps=1.42
 
 * string current, about 1.7 uA
 * Sourced at the top and sunk at the bottom, so the pin sees only the mismatch of the two. The sink
 * mirrors a replica of the source, because mirrors of PB and NB of this size missed each other by
-* 0.9 uA at tt.
-XMSRC src PB VIN VIN sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMREP rep PB VIN VIN sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMRD rep rep VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XMSNK snk rep VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XSSRC src done t15 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSSNK snk done t0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.9 uA at tt. The switches sit at the rails and turn on together. Either one first pushes or
+* pulls REF2 through its follower, which moved REF2 by 40 to 50 mV while the soft start ran. The
+* replica's own switch pair is always on, so both mirrors see the same drop.
+XSSRC ssrc doneb VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSRC t15 PB ssrc VIN sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XSREP srep VSS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREP rep PB srep VIN sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMRD rep rep srd VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XSRD srd VIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSNK t0 rep ssnk VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XSSNK ssnk done VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * string, tap 8 on REF2
 * 2.8 kOhm a unit gives a step of about 4.6 mV, so that seven steps still reach 24 mV with the
@@ -87,7 +95,7 @@ XSD1 c1 nt3 tap VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * filter
 * 2.1 MOhm into 7.6 pF, about 16 us, so that a code step reaches the pair slower than the slow
 * path can follow. The capacitor returns to REF2, so REFT follows the reference itself at once
-* (soft start and supply steps) and only the offset is filtered.
+* and only the offset is filtered.
 XRF1 tap f1 VSS sky130_fd_pr__res_high_po w=0.35 l=514
 XRF2 f1 f2 VSS sky130_fd_pr__res_high_po w=0.35 l=514
 XRF3 f2 f3 VSS sky130_fd_pr__res_high_po w=0.35 l=514
@@ -96,6 +104,13 @@ XCF1 REF2 REFT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF2 REF2 REFT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF3 REF2 REFT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCF4 REF2 REFT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* filter bypass while the ramp runs
+* REFT follows REF2 through it into the soft start. Without it REFT came out of the ramp 3 to 5 mV
+* under REF1, from the amplifier's gate capacitance against the filter's, and took 16 us to
+* recover while VE wound up, and VOUT peaked at 1.279 V (ss_hot, 0.1 mA, 100 pF). It opens as the
+* string's current starts.
+XSB tap doneb REFT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1 ps=1
 
 * wire estimates
 CWTAP tap VSS 5f

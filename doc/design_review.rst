@@ -88,7 +88,9 @@ junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signo
      - Start-bit framing, TDI idling low, at most five zeros in a row inside a frame, and the
        test-mode bit last.
      - The logic bench covers cut-off frames of 1 to 8 bits and one and two stray edges, each
-       followed by a good frame and an exit frame.
+       followed by a good frame and an exit frame. Trim frames, which end in a stop bit of 1,
+       have their own cut-off cases of 1 to 10 bits, from idle and after a loaded code, and stray
+       edges in and around them; none changes the code or the measuring bit.
    * - DR8
      - The tester read the sink current through an uncalibrated resistor.
      - Production margin
@@ -301,6 +303,58 @@ current; sink bench: the sink's current.
 
 The runs shared 8 cores with up to seven others, so their times compare only roughly: the
 system bench took 12 to 16 minutes a corner with the aid and 16 to 20 without it.
+
+The VREF2 trim
+--------------
+
+The review of the plan beyond the specification found three faults in the plan's trim (B2, B3,
+B5), which the trim answers. Runs are from the CI run of commit CIRUN unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result so far
+   * - B2
+     - With VE grounded but the 2.5 uA VP pull-up on, VFB settles 13 to 25 mV under the
+       trimmed reference, and the code found starves the common-source stage; with only the
+       first stage's tail cut, VE floats and every code reads alike.
+     - PSR at 100 kHz toward 22 dB after trim
+     - The measuring bit drives MEAS in ``ldo_ea``, which grounds VE through an nfet and opens a
+       pfet in series with the pull-up, together.
+     - trim_search plants VREF2 17 mV low and high at every corner, solves the 16 codes in both
+       modes, takes the code at which VOUT reads the same and compares it with the code at which
+       the parallel amplifier's own devices source no current into VP (row trim_null, at most
+       one step): TRIMNULL. Row trim_psr at ss_hot after the code found: TRIMPSR.
+   * - B3
+     - A trim reset by EN is lost at every enable and reloaded while the loop regulates, and a
+       code step of 17 to 24 mV reaches VOUT through the fast path as 40 to 58 mV.
+     - VOUT kick at each load, PSR lost after each enable
+     - The trim register is cleared only by VIN_OK, the power-on reset's level, and its reset
+       value is code 0, no offset. The offset reaches the pair through a 2.1 MOhm, 7.6 pF filter
+       whose capacitor returns to REF2. Trim frames carry the key 0101, four bits from the test
+       key, and a stop bit.
+     - Rows trim_filter (time constant, at least 10 us): TRIMTAU. trim_load_vout (codes +7 and
+       then -8 loaded at 10 mA and 20 pF, VOUT within 3 %): TRIMLOAD. The reset bench on the gate
+       netlist checks code 0 after the power-on reset, the code kept and the measuring bit
+       cleared through an EN pulse; its planted case that resets the code from EN must give two
+       wrong outputs. The power-up bench starts with the code at -1 and the measuring bit set
+       and reads them cleared after the level trip (row powerup_trim_reset): TRIMPOWERUP. The
+       system bench loads code -1 in a trim frame after its test frames and checks that no test
+       frame moved the code before it (function row).
+   * - B5
+     - A trim row judged after the pin-level procedure needs about 100 us of whole-chip transient,
+       twice a corner.
+     - CI time
+     - The rows are judged on operating points with the register set by nodesets, 32 a run, each
+       started from a solved neighbour, then AC at the code found. One trim frame joins the system
+       bench, and the pin-level procedure runs in ``make tester``, with TCLK stopped while the
+       filter settles.
+     - CITIME
 
 Review of the power-on reset
 ----------------------------

@@ -377,22 +377,26 @@ Fix: the sink mirrors a replica of the source (a second 1.6/1 pfet into a 2/4 nf
 two match whatever the narrow-width error is. The same bench gave at most 35 nA into the pin at the
 four corners, 0.35 mV across 10 kOhm, and the search nulls it with the rest.
 
-The trim string held REF2 behind REF1 during the soft start
------------------------------------------------------------
+The trim string moved REF2 during the soft start
+------------------------------------------------
 
-With the trim in place the startup bench at ff_hot, 10 mA and 100 pF gave VOUT peaks of 1.233 to
-1.238 V after an EN edge and after 1 and 10 us VIN ramps, where the design before it gave 1.208 to
-1.211 V (``signoff sim`` of startup on the schematic, controller replaced by a stand-in that holds
-its outputs). REF2 ran up to 70 mV behind REF1 in the middle of the ramp. The string's switches
-were gated by the ramp itself, so its sink came on while REF2 was still rising and drew its
-1.7 uA through REF2's follower, whose VGS then rose above REF1's. The parallel amplifier worked
-against the error amplifier for those microseconds, VE wound up, and VOUT overshot once REF2
-caught up.
+The string draws its current through REF2's follower, and the follower can only source. Three
+arrangements were run at start-up (``signoff sim`` of startup, controller and core as named):
 
-Fix: an inverter with a weak nfet puts a trip near 0.7 VIN on the ramp, and its buffered output
-closes both switches only after both references have arrived. The same runs then gave 1.208 to
-1.213 V at ff_hot and ss_cold.
-
+1. Switches on the string's ends gated by the ramp itself (schematic, with a stand-in for the
+   controller): the sink came on while REF2 was still rising, REF2 ran up to 70 mV behind REF1,
+   VE wound up, and VOUT peaked at 1.233 to 1.238 V at ff_hot, 10 mA, 100 pF, where the design
+   before the trim gave 1.208 to 1.211 V.
+2. The same switches gated by an inverter on the ramp that trips near 0.6 to 0.7 VIN (CI run of
+   commit 3429ab7, core extracted): peaks of 1.2788 V at ss_hot, 0.1 mA, 100 pF and 1.2366 V at
+   tt, 0.1 mA, 20 pF, so startup_overshoot failed. The inverter's output falls as slowly as the
+   ramp climbs, the sink's switch, whose source sits lower, closed first, and REF2 dipped 40 mV.
+   Moving both switches to the rails, the source's on the first inverter's output, made it a
+   50 mV rise instead: that output turned the source on well before the sink.
+3. Both switches at the rails on a sharp complementary pair from two more inverters, so they
+   close at the same instant, and a switch across the filter that holds REFT on REF2 until then
+   (scratch copy of commit 3429ab7, core extracted): peaks of 1.209 to 1.215 V at the four
+   corners at 0.1 mA, 20 and 100 pF after an EN edge.
 Operating points that start from nodesets fell back to the transient operating point
 -----------------------------------------------------------------------------------
 

@@ -19,7 +19,7 @@ $(addprefix tester-,$(TESTER_CORNERS)): tester-%: all
 
 # the trim's procedure with VREF2 planted 17 mV low and high
 $(addprefix tester-trim-,$(TESTER_CORNERS)): tester-trim-%: all
-	$(SIGNOFF) sim signoff/ldo.toml tester_trim --corner $* --at plant=-17m,17m -j 1 --out $(TESTER_BUILD)/trim/$*
+	$(SIGNOFF) sim signoff/ldo.toml tester_trim --corner $* --at plant=-17m,17m -j 2 --out $(TESTER_BUILD)/trim/$*
 
 tester: $(addprefix tester-,$(TESTER_CORNERS)) $(addprefix tester-trim-,$(TESTER_CORNERS))
 	$(PYTHON) scripts/tester_table.py $(addprefix $(TESTER_BUILD)/,$(TESTER_CORNERS)) \

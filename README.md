@@ -19,9 +19,24 @@ the followers' threshold and the two references then rise from 0 to 0.5 V in abo
 follows them and the first stage never winds VE up. With the pins straight on the pairs VOUT
 overshot to 1.61 to 1.66 V at tt after EN (fault soft_start_bypassed in the CI run of commit
 a731f7b). The row startup_overshoot holds the peak under 1.26 V after an EN edge and after 1 and 10
-us VIN ramps with EN tied to VIN. Once the ramp has ended the followers are closed switches carrying
-no DC current, and the soft start draws no quiescent current (iq row at tt: 186.76 uA in the CI runs
-of commits d61de03 and a731f7b, before and after it).
+us VIN ramps with EN tied to VIN. Once the ramp has ended the followers are closed switches, and the
+soft start draws no quiescent current (iq row at tt: 186.76 uA in the CI runs of commits d61de03
+and a731f7b, before and after it). VREF1's follower carries no DC current, and VREF2's carries only
+the trim string's mismatch, at most 35 nA (trim block bench, below).
+
+The parallel amplifier's reference carries a 4-bit trim. The amplifier's offset and VREF2's own
+error put a DC current into VP, which the common-source stage absorbs by moving its bias, and that
+moves the slow path's gain at 100 kHz. `ldo_trim` hangs a string of fifteen 2.8 kOhm units on
+REF2, with about 1.7 uA sourced at its top and the same sunk at its bottom, so its taps sit -8 to
++7 steps of about 4.6 mV around REF2 and the pin sees only the mismatch of the two currents. A tree
+of nfet switches picks the code's tap, and a 2.1 MOhm, 7.6 pF filter takes it to the pair with a
+time constant of 12 to 20 us. The filter's capacitor returns to REF2, so the pair follows the
+reference itself at once, through the soft start and supply steps, and only the offset is slowed.
+The code is loaded through TCLK and TDI in a frame of its own and is cleared only by the power-on
+reset's level, so an SoC loads it once after power-up and keeps it while it toggles EN. Code 0, the
+reset value, is no offset. The production procedure finds the code from VOUT in normal mode and in
+a measuring mode that grounds VE and opens the VP pull-up, so that the parallel amplifier alone
+sets VFB.
 
 ```
  VREF1 ──►┌────────┐ VE ┌────┐           ┌───────┐ VG ┌────────────┐
@@ -29,29 +44,33 @@ of commits d61de03 and a731f7b, before and after it).
  VFB ──┬─►│ stage1 │    └────┘  ├────────►│ native│    │ divider    │  │
        │  └──┬─CE─┘   ┌───────┐ │         │ NMOS  │    │ MIM load   ├──┼─ VFB
        └──────────────►│ PA    ├─┘ ◄─ Cc ──┤ SF    │    └────────────┘  │
- VREF2 ───────────────►│ OTA   │   (VOUT to VP)                          │
-                       └───────┘       ┌──────┐  ┌────────────────────┐ │
- IBIAS ─► bias lines PB, NB, NS ─────► │ SINK ├──┤ 5 mA, 1:500 replica├─┘
-                                       └──────┘  └────────────────────┘
- TCLK, TDI, EN ─► CTRL (sky130_fd_sc_hd on VIN) ─► SEL0..3, SINK_ON, SINK_EN
+ VREF2 ─►┌──────┐ REFT ►│ OTA   │   (VOUT to VP)                          │
+         │ TRIM │       └───────┘       ┌──────┐  ┌────────────────────┐ │
+         └──────┘ IBIAS ─► PB, NB, NS ─►│ SINK ├──┤ 5 mA, 1:500 replica├─┘
+                                        └──────┘  └────────────────────┘
+ TCLK, TDI, EN ─► CTRL (sky130_fd_sc_hd on VIN) ─► SEL0..3, SINK_ON, SINK_EN, TRIM0..3, MEAS
  VOUT, VG, VFB, VREP ─► MUX (lvt transmission gates) ─► ATEST
 ```
+
+Both references reach the pairs through the soft start (not drawn), and MEAS goes to the error
+amplifier, where it grounds VE and opens the VP pull-up.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| `ldo_ea` | `cells/ldo_ea.spice` | Bias diode and PMOS bias line, lvt input pair on a long NMOS mirror with CE (9 MIM units of 30 by 30 um), common-source stage into VP, Cc from VOUT to VP (2 units), enable switches and the sink's own bias copy NS. Drawn |
+| `ldo_ea` | `cells/ldo_ea.spice` | Bias diode and PMOS bias line, lvt input pair on a long NMOS mirror with CE (9 MIM units of 30 by 30 um), common-source stage into VP, Cc from VOUT to VP (2 units), enable switches, the sink's own bias copy NS and the trim's measuring-mode switches on VE and the VP pull-up. Drawn |
 | `ldo_pa` | `cells/ldo_pa.spice` | One pfet_01v8_lvt pair, each side split in halves, whose two sides are mirrored into VP (NMOS sink, NMOS and PMOS source). Drawn |
 | `ldo_buf` | `cells/ldo_buf.spice` | nfet_03v3_nvt follower from VP to VG with a 40 uA sink, and the VG pull-up while disabled. Drawn |
 | `ldo_pass` | `cells/ldo_pass.spice` | pfet_01v8 pass device 800/0.15, res_high_po divider of 12 x 1 kOhm, 10 pF cap_mim_m3_1 load |
 | `ldo_mux` | `cells/ldo_mux.spice` | Four lvt transmission gates, 500 kOhm res_high_po ahead of the VG and VFB gates |
 | `ldo_sink` | `cells/ldo_sink.spice` | 5 mA nfet_01v8 mirror on NS, switched in the source path through an RC, and a 1:500 replica into a 40 kOhm res_high_po |
 | `ldo_softstart` | `cells/ldo_softstart.spice` | Soft start: a ramp from the PB bias line onto one MIM unit, released by EN and the reset's level, and two lvt nfet followers from the VREF1 and VREF2 pins to the references REF1 and REF2 that the input pairs see |
-| `ldo_por` | `cells/ldo_por.spice` | Power-on reset: level detector, brownout path, delay timer and Schmitt trigger, joined with EN into the controller's reset RST_N; its level (VIN_OK) also releases the soft start |
+| `ldo_trim` | `cells/ldo_trim.spice` | VREF2 trim: a 15-unit res_high_po string on REF2 between a 1.7 uA source and a matched sink, switched on once the soft start's ramp is near VIN, a four-level tree of nfet switches, and a 2.1 MOhm, 7.6 pF filter to the parallel amplifier's input REFT |
+| `ldo_por` | `cells/ldo_por.spice` | Power-on reset: level detector, brownout path, delay timer and Schmitt trigger, joined with EN into the controller's reset RST_N; its level (VIN_OK) also releases the soft start and clears the trim register |
 | `ldo_ctrl` | `rtl/ldo_ctrl.sv` | Test controller, synthesised to sky130_fd_sc_hd by `synth/ldo_ctrl.tcl` |
 
-`cells/ldo_top.spice` joins the seven blocks and the reset. It brings out the divider's tap (VFBD)
+`cells/ldo_top.spice` joins the eight blocks and the reset. It brings out the divider's tap (VFBD)
 and the amplifiers' and mux's input (VFB) as two ports. `cells/ldo_chip.spice` joins the two and
 adds the controller's gate netlist, which `make` builds from the RTL into `build/ctrl/`. Every
 bench instantiates `ldo_chip`, except the loop benches: their own short chip in
@@ -103,18 +122,27 @@ signs off the core and reruns vout, psr and loop at tt on the extracted core.
 
 ## Test controller
 
+The controller takes two frames on TDI, a test frame (key 1010) and a trim frame (key 0101, all
+four bits away from the test key), described in the datasheet. The trim register is cleared only
+by the power-on reset's level (VIN_OK, the port por_n), while test mode, the measuring bit and the
+framer are cleared by RST_N, which EN also pulls low. A trim frame ends in a stop bit that must be
+1, so a cut-off trim frame, which the idle zeros complete, changes nothing.
+
 The controller's own bench (`logic`, `tests/logic/`) runs the RTL in Icarus against a reference
-model, with good, wrong-key, cut-off and stray-edge frames. The reset bench (`reset`) simulates
-the gate netlist from `make ctrl-netlist` in Icarus with the kit's Verilog cell models. It starts
-from unknown registers with TCLK running, pulls the reset low and releases it, then sends a good
-frame and an exit frame. Any X or Z on an output is counted in unknown_outputs and any wrong value
-in wrong_outputs. It takes about a second.
+model, with good, wrong-key, cut-off and stray-edge frames of both kinds, every trim code with the
+measuring bit low and high, trim frames while the sink runs, and EN and power-on reset pulses. The
+reset bench (`reset`) simulates the gate netlist from `make ctrl-netlist` in Icarus with the kit's
+Verilog cell models. It starts from unknown registers with TCLK running, pulls EN and the power-on
+reset low and releases them, then sends a good frame, an exit frame and a trim frame with the
+measuring bit set, pulls EN alone low, which must keep the code and clear the measuring bit, and
+pulls both low again, which must clear the code. Any X or Z on an output is counted in unknown_outputs and any wrong
+value in wrong_outputs. It takes about a second.
 
 `make flow` (the `flow` bench) places and routes the same gate netlist with the stock OpenROAD flow
 on sky130hd, with the ss_100C_1v60 and ff_n40C_1v95 libraries, a 5 % derate and TCLK at 250 ns. It
 prints route violations and the worst setup and hold slack from the flow's own log and report, in
 about 2 minutes on two threads. Its output stays under `build/flow`. The flow's hold repair adds no
-buffer, since the least hold slack is 0.22 ns at the fast corner.
+buffer, since the least hold slack is 0.14 ns at the fast corner (CI run of commit 3429ab7).
 
 ## Model
 

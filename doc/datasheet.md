@@ -9,7 +9,8 @@ error amplifier adds gain below a few hundred kHz for accuracy and low-frequency
 
 A small test controller on the same supply selects one of four inner nodes onto the ATEST pin and
 clocks a 5 mA on-chip load step, so that a tester can read droop and the sink current through the
-pins alone.
+pins alone. It also holds a 4-bit trim of the parallel amplifier's reference, which production
+test finds from VOUT and an SoC loads once after power-up.
 
 ## Pins
 
@@ -20,7 +21,7 @@ pins alone.
 | VOUT | output | 0.1 to 10 mA, 20 to 100 pF in all (10 pF are on chip) | Regulated 1.2 V |
 | EN | input | 1 kOhm, 10 ns edges | Enable, active high. Low resets the controller and pulls the pass gate to VIN |
 | VREF1 | input | 0.5 V through 10 kOhm | Reference of the error amplifier |
-| VREF2 | input | 0.5 V through 10 kOhm | Reference of the parallel amplifier |
+| VREF2 | input | 0.5 V through 10 kOhm | Reference of the parallel amplifier, offset on chip by the trim |
 | IBIAS | input | 10 uA into the pin, 1 MOhm shunt | Bias current |
 | TCLK | input | up to 4 MHz through 1 kOhm, 10 ns edges, low when idle | Test clock |
 | TDI | input | 1 kOhm, 10 ns edges, low when idle | Serial test frames, sampled on rising TCLK |
@@ -38,8 +39,10 @@ pins alone.
 | IBIAS | | 10 | | uA |
 
 The output is set by a 12 kOhm divider against VREF1, so VOUT is 2.4 times VREF1. VREF2 should
-equal VREF1, because any difference becomes a small current at the error amplifier's output that
-the slow path must absorb.
+equal VREF1, because any difference, and the parallel amplifier's own offset, becomes a current at
+the error amplifier's output that the slow path must absorb, and that costs PSR at 100 kHz. The
+trim nulls that current. Its string draws tens of nA more from VREF2 than it returns, so the VREF2
+source should be the one the part was trimmed with, or of 10 kOhm or less.
 
 ## Normal operation
 
@@ -53,6 +56,12 @@ and 10 us VIN ramps with EN tied to VIN, at every load, capacitance and corner (
 
 Keep TCLK and TDI low in normal use. The controller then stays out of test mode, and its reset is
 held by a power-on reset until VIN has passed about 1.3 to 1.5 V and by EN afterwards.
+
+Load the trim code found in production once after power-up, with EN high, in a trim frame with the
+measuring bit low (see Test mode). The code survives EN going low and is cleared to 0 (no offset)
+only when VIN falls under the power-on reset's level. The code reaches the amplifier through a
+filter of 12 to 20 us, so it can be loaded while the regulator runs. The row trim_load_vout holds
+VOUT within 3 % at 10 mA and 20 pF while the codes +7 and then -8 load.
 
 ## Electrical characteristics
 
@@ -156,6 +165,23 @@ follows at least eight zeros.
 | 2 | VFB, through 500 kOhm | Feedback node |
 | 3 | VREP, VIN less 10 uA times the replica resistor | Sink current |
 
+A trim frame is eleven bits, with the same start and idle rules.
+
+| Bit | Content |
+|---|---|
+| 0 | Start, 1 |
+| 1 to 4 | Key 0101, first bit first |
+| 5 to 8 | Code, two's complement from -8 to +7, first bit is the MSB |
+| 9 | Measuring mode (1 grounds VE and opens the VP pull-up) |
+| 10 | Stop, must be 1 |
+
+The code and the measuring bit change on the TCLK edge that samples the stop bit. A trim frame
+whose stop bit is 0, which is what the idle zeros make of a frame cut short, changes nothing, and
+so does a frame with any key but 1010 and 0101. An accepted test frame leaves the code and clears
+the measuring bit, and EN low clears the measuring bit. Each code step moves the parallel
+amplifier's reference by 4.1 to 5.0 mV (the rows trim_step and trim_step_max), positive codes
+upward, and the range reaches at least 29 mV each way (trim_range).
+
 With sink run set, the on-chip sink switches 5 mA on and off every 16 TCLK cycles (4 us at
 4 MHz), with an edge of about 1 us. A frame with a wrong key is dropped, and a frame cut short is
 completed by the idle zeros with test mode off. Selecting channel 1 or 2 leaves the loop's phase
@@ -182,6 +208,22 @@ tester's own 10 MOhm and 10 pF, and the droop is read on channel 0.
 These figures come from `make -j4 tester` on commit 3ebfa82 (`signoff sim` of the tester bench,
 core extracted, with the controller's 6 fF step aid and a 3 ns step ceiling). Each corner took
 7.1 to 7.7 minutes with the four side by side on 8 cores, and CI does not run the procedure.
+
+### Trim
+
+The trim is found at each part with VREF1 and VREF2 at the levels the SoC will give them. The
+tester reads VOUT in normal mode, then sends trim frames with the measuring bit set, which turn the
+slow path off so that the parallel amplifier alone sets VFB, and reads VOUT at codes 0 and +7.
+Normal mode's VOUT does not move with the code, so the code at which the two modes would read the
+same lies on the straight line through the two measuring-mode reads, and the nearest code is the
+trim. A last trim frame with the measuring bit low leaves the part in normal mode. Each read waits
+for the trim's filter: 60 us after EN for the first, 80 us after the step to +7.
+
+`make tester` runs the procedure at each corner with VREF2 planted 17 mV low and high, and prints
+the code found beside the code at which the parallel amplifier's own devices source no current
+into VP, interpolated from the same two normal-mode points.
+
+TESTERTRIM
 
 ## Model
 
