@@ -131,13 +131,16 @@ def solved_cards(start, register, chip):
     nets that the register drives."""
     held = set(re.findall(r"v\(([^)]+)\)", register))
     held |= {f"{chip}.trim{bit}" for bit in range(4)} | {f"{chip}.trim_meas"}
+    # the register's master latches too, which still hold the neighbour's code
+    register_cells = (f"{chip}.xctrl.xtrim_",)
     cards = []
     with open(start) as handle:
         for line in handle:
             if not line.startswith(".nodeset v(xchip."):
                 continue
             line = line.replace("v(xchip.", f"v({chip}.")
-            if line.split("v(", 1)[1].split(")", 1)[0] not in held:
+            node = line.split("v(", 1)[1].split(")", 1)[0]
+            if node not in held and not node.startswith(register_cells):
                 cards.append(line)
     return "".join(cards)
 

@@ -164,6 +164,14 @@ a miss. Each corner took 7.1 to 7.7 minutes with `make -j4 tester`, which runs a
 cores (commit 3ebfa82). CI does not run
 it. The procedure and its last figures are in the datasheet.
 
+The same target runs the trim's procedure (`tester_trim`, a command bench in
+`benches/tester_trim.py`) with VREF2 planted 17 mV low and high. It clocks trim frames into the
+whole chip and reads VOUT in normal mode and in measuring mode at codes 0 and +7, with TCLK
+stopped while the filter settles, and prints the code it finds beside the code from the parallel
+amplifier's own current into VP. CI judges the trim instead on operating points (`trim_search`):
+the register is set by nodesets, each of the 16 codes is solved in both modes, and AC runs at the
+code found.
+
 ## Crossings
 
 `make crossings` runs every bench once, with the core extracted, at the crossings that CI does

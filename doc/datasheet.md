@@ -216,12 +216,13 @@ tester reads VOUT in normal mode, then sends trim frames with the measuring bit 
 slow path off so that the parallel amplifier alone sets VFB, and reads VOUT at codes 0 and +7.
 Normal mode's VOUT does not move with the code, so the code at which the two modes would read the
 same lies on the straight line through the two measuring-mode reads, and the nearest code is the
-trim. A last trim frame with the measuring bit low leaves the part in normal mode. Each read waits
-for the trim's filter: 60 us after EN for the first, 80 us after the step to +7.
+trim. A last trim frame loads that code with the measuring bit low. Each read waits for the trim's
+filter: 60 us after EN for the first, 80 us after the step to +7.
 
-`make tester` runs the procedure at each corner with VREF2 planted 17 mV low and high, and prints
-the code found beside the code at which the parallel amplifier's own devices source no current
-into VP, interpolated from the same two normal-mode points.
+`make tester` runs the procedure at each corner with VREF2 planted 17 mV low and high. Its last
+frame loads +7 in normal mode instead, so that the bench can read the current that the parallel
+amplifier's own devices drive into VP at codes 0 and +7. It prints the code found beside the code
+at which that current crosses zero on the line through the two.
 
 TESTERTRIM
 
