@@ -308,7 +308,7 @@ The VREF2 trim
 --------------
 
 The review of the plan beyond the specification found three faults in the plan's trim (B2, B3,
-B5), which the trim answers. Runs are from the CI run of commit CIRUN unless a row says otherwise.
+B5), which the trim answers. Each figure names its run. No CI run of the final trim circuit finished within the session that built it, so the rows below quote the CI run of commit 3429ab7, whose trim differs from the final one in its switches, and single ``signoff sim`` runs.
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +329,7 @@ B5), which the trim answers. Runs are from the CI run of commit CIRUN unless a r
      - trim_search plants VREF2 17 mV low and high at every corner, solves the 16 codes in both
        modes, takes the code at which VOUT reads the same and compares it with the code at which
        the parallel amplifier's own devices source no current into VP (row trim_null, at most
-       one step): TRIMNULL. Row trim_psr at ss_hot after the code found: TRIMPSR.
+       one step): 0 steps at every corner and both plants in the CI run of commit 3429ab7 (codes -5 to +4 found). Row trim_psr at ss_hot after the code found: 29.98, 30.10 and 30.19 dB with VREF2 17 mV low, balanced and 17 mV high in that run, against 31.51 and 28.06 dB untrimmed.
    * - B3
      - A trim reset by EN is lost at every enable and reloaded while the loop regulates, and a
        code step of 17 to 24 mV reaches VOUT through the fast path as 40 to 58 mV.
@@ -338,12 +338,12 @@ B5), which the trim answers. Runs are from the CI run of commit CIRUN unless a r
        value is code 0, no offset. The offset reaches the pair through a 2.1 MOhm, 7.6 pF filter
        whose capacitor returns to REF2. Trim frames carry the key 0101, four bits from the test
        key, and a stop bit.
-     - Rows trim_filter (time constant, at least 10 us): TRIMTAU. trim_load_vout (codes +7 and
-       then -8 loaded at 10 mA and 20 pF, VOUT within 3 %): TRIMLOAD. The reset bench on the gate
+     - Rows trim_filter (time constant, at least 10 us): 12.3 to 19.6 us (trim_block at the four corners, schematic, final circuit). trim_load_vout (codes +7 and
+       then -8 loaded at 10 mA and 20 pF, VOUT within 3 %): 0.35 % at ss_hot (trim_load, schematic, controller replaced by a stand-in, first circuit). The reset bench on the gate
        netlist checks code 0 after the power-on reset, the code kept and the measuring bit
        cleared through an EN pulse; its planted case that resets the code from EN must give two
        wrong outputs. The power-up bench starts with the code at -1 and the measuring bit set
-       and reads them cleared after the level trip (row powerup_trim_reset): TRIMPOWERUP. The
+       and reads them cleared after the level trip (row powerup_trim_reset): under 0.1 mV at tt (signoff sim, core extracted, tree of commit 2ad4c84). The
        system bench loads code -1 in a trim frame after its test frames and checks that no test
        frame moved the code before it (function row).
    * - B5
@@ -354,7 +354,7 @@ B5), which the trim answers. Runs are from the CI run of commit CIRUN unless a r
        started from a solved neighbour, then AC at the code found. One trim frame joins the system
        bench, and the pin-level procedure runs in ``make tester``, with TCLK stopped while the
        filter settles.
-     - CITIME
+     - The CI run of commit 3429ab7 took 47 minutes beside other runs on the same 8 cores, with the spec check at 1782 s and the faults at 1003 s. A clean run under 30 minutes has not been shown yet.
 
 Review of the power-on reset
 ----------------------------

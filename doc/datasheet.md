@@ -179,8 +179,9 @@ The code and the measuring bit change on the TCLK edge that samples the stop bit
 whose stop bit is 0, which is what the idle zeros make of a frame cut short, changes nothing, and
 so does a frame with any key but 1010 and 0101. An accepted test frame leaves the code and clears
 the measuring bit, and EN low clears the measuring bit. Each code step moves the parallel
-amplifier's reference by 4.1 to 5.0 mV (the rows trim_step and trim_step_max), positive codes
-upward, and the range reaches at least 29 mV each way (trim_range).
+amplifier's reference by 3.9 to 4.6 mV (rows trim_step and trim_step_max), positive codes
+upward, and the range reaches at least 27.6 mV each way (trim_range), from the trim block bench at
+the four corners (`signoff sim` of trim_block on the schematic of the final trim cell).
 
 With sink run set, the on-chip sink switches 5 mA on and off every 16 TCLK cycles (4 us at
 4 MHz), with an edge of about 1 us. A frame with a wrong key is dropped, and a frame cut short is
@@ -224,7 +225,17 @@ frame loads +7 in normal mode instead, so that the bench can read the current th
 amplifier's own devices drive into VP at codes 0 and +7. It prints the code found beside the code
 at which that current crosses zero on the line through the two.
 
-TESTERTRIM
+| Corner | VREF2 planted | Code from the pins | Code from the transistors | Null from the pins / transistors | Step at VOUT (mV) | Read |
+|---|---|---|---|---|---|---|
+| tt | -17m | +4 | +4 | +4.17 / +4.22 | 9.26 | within one step |
+| tt | 17m | -4 | -5 | -4.49 / -4.73 | 9.24 | within one step |
+| ss_cold | -17m | +4 | +4 | +3.98 / +4.00 | 9.63 | within one step |
+| ss_cold | 17m | -4 | -5 | -4.34 / -4.76 | 9.61 | within one step |
+
+These come from `make -j6 tester` on commit 00cd5bc (`signoff sim` of tester_trim, core
+extracted), whose circuit is that of the CI run below. The runs at ss_hot and ff_hot were stopped
+unfinished for lack of time and are not reported; the trim search in CI covers all four corners on
+operating points. Each run took about 50 minutes beside other work on 8 cores.
 
 ## Model
 
