@@ -29,9 +29,10 @@ The parallel amplifier's reference carries a 4-bit trim. The amplifier's offset 
 error put a DC current into VP, which the common-source stage absorbs by moving its bias, and that
 moves the slow path's gain at 100 kHz. `ldo_trim` hangs a string of fifteen 2.8 kOhm units on
 REF2, with about 1.7 uA sourced at its top and the same sunk at its bottom, so its taps sit -8 to
-+7 steps of about 4.6 mV around REF2 and the pin sees only the mismatch of the two currents. A tree
-of nfet switches picks the code's tap, and a 2.1 MOhm, 7.6 pF filter takes it to the pair with a
-time constant of 12 to 20 us. The filter's capacitor returns to REF2, so the pair follows the
++7 steps of 3.9 to 4.6 mV around REF2 and the pin sees only the mismatch of the two currents. A
+tree of nfet switches picks the code's tap, and a 2.1 MOhm, 7.6 pF filter takes it to the pair
+with a time constant of 12.3 to 19.6 us (`signoff sim` of trim_block at the four corners, on the
+schematic of the final cell). The filter's capacitor returns to REF2, so the pair follows the
 reference itself at once, through the soft start and supply steps, and only the offset is slowed.
 The code is loaded through TCLK and TDI in a frame of its own and is cleared only by the power-on
 reset's level, so an SoC loads it once after power-up and keeps it while it toggles EN. Code 0, the
