@@ -117,37 +117,58 @@ wrdata wave.txt v(vout) pa_current code_read meas_read
     trim_search.run_log(folder, "tester_trim", deck, timeout=3600)
     table = np.loadtxt(os.path.join(folder, "wave.txt"), skiprows=1)
     time, vout, pa, code, meas = (table[:, column] for column in range(5))
+    reads = window_reads(time, vout, pa, code, meas, windows)
+    for name, (mean_vout, mean_current) in reads.items():
+        print(f"{name}_vout_v = {mean_vout:.6f}")
+        print(f"{name}_pa_current_na = {mean_current:.2f}")
+    step_mv, null, true_null = nulls(reads)
+    print(f"vout_step_mv = {step_mv:.4f}")
+    print(f"null_from_pins = {null:.3f}")
+    print(f"null_from_transistors = {true_null:.3f}")
+    print(f"code_found = {nearest_code(null)}")
+    print(f"code_true = {nearest_code(true_null)}")
 
+
+EXPECTED = {"normal_0": (0, 0), "measuring_0": (0, 1), "measuring_high": (HIGH_CODE, 1),
+            "normal_high": (HIGH_CODE, 0)}
+
+
+def window_reads(time, vout, pa, code, meas, windows):
+    """Mean VOUT (V) and parallel-amplifier current (nA) in each read window, after checking that
+    the controller holds the window's code and measuring bit."""
     reads = {}
-    expected = {"normal_0": (0, 0), "measuring_0": (0, 1), "measuring_high": (HIGH_CODE, 1),
-                "normal_high": (HIGH_CODE, 0)}
     for name, (begin, end) in windows.items():
         inside = (time >= begin) & (time <= end)
         if inside.sum() < 2:
             raise trim_search.BenchError(f"no samples in the read window {name}")
         held = (np.median(code[inside]), np.median(meas[inside]))
-        if abs(held[0] - expected[name][0]) > 0.1 or abs(held[1] - expected[name][1]) > 0.1:
+        if abs(held[0] - EXPECTED[name][0]) > 0.1 or abs(held[1] - EXPECTED[name][1]) > 0.1:
             raise trim_search.BenchError(f"{name}: the controller holds code {held[0]:.2f} and "
                                          f"measuring bit {held[1]:.2f}")
-        reads[name] = (np.mean(vout[inside]), 1e9 * np.mean(pa[inside]))
-        print(f"{name}_vout_v = {reads[name][0]:.6f}")
-        print(f"{name}_pa_current_na = {reads[name][1]:.2f}")
+        reads[name] = (float(np.mean(vout[inside])), float(1e9 * np.mean(pa[inside])))
+    return reads
 
+
+def nulls(reads):
+    """VOUT's step per code in measuring mode (mV), the code at which measuring mode would read
+    normal mode's VOUT, by a straight line through the two measuring-mode reads, and the code at
+    which the parallel amplifier's current would be zero, by a line through its two reads."""
     low = reads["measuring_0"][0] - reads["normal_0"][0]
     high = reads["measuring_high"][0] - reads["normal_0"][0]
     if high == low:
         raise trim_search.BenchError("the measuring-mode reads do not move with the code")
-    step_mv = 1e3 * (high - low) / HIGH_CODE
-    null = -HIGH_CODE * low / (high - low)
-    found = int(np.clip(np.rint(null), -8, 7))
     current_low = reads["normal_0"][1]
     current_high = reads["normal_high"][1]
+    if current_high == current_low:
+        raise trim_search.BenchError("the parallel amplifier's current does not move with the code")
+    step_mv = 1e3 * (high - low) / HIGH_CODE
+    null = -HIGH_CODE * low / (high - low)
     true_null = -HIGH_CODE * current_low / (current_high - current_low)
-    print(f"vout_step_mv = {step_mv:.4f}")
-    print(f"null_from_pins = {null:.3f}")
-    print(f"null_from_transistors = {true_null:.3f}")
-    print(f"code_found = {found}")
-    print(f"code_true = {int(np.clip(np.rint(true_null), -8, 7))}")
+    return step_mv, null, true_null
+
+
+def nearest_code(null):
+    return int(np.clip(np.rint(null), -8, 7))
 
 
 if __name__ == "__main__":

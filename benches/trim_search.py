@@ -1,21 +1,22 @@
 #!/usr/bin/env python3
 """trim_search: the VREF2 trim's production search on operating points, then PSR at the code found.
 
-VREF2 is planted off by SIGNOFF_PLANT. The trim register and the measuring-mode bit are set by
-nodesets on the controller's flip-flops. For each of the 16 codes we solve the chip in normal mode
+VREF2 is planted off by SIGNOFF_PLANT. The trim register and the measuring-mode bit are set on the
+controller's flip-flops: by .ic clamps for the operating points, each the bias point of a transient
+stopped after its first step, and by nodesets for the AC runs. For each of the 16 codes we solve the chip in normal mode
 and in measuring mode, and the procedure takes the code at which VOUT reads the same in both. The
 transistors' own best code is the one at which the parallel amplifier sources no current into VP
 in normal mode. PSR at 100 kHz is then run at the code found.
 """
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import spice  # noqa: E402
+
 CODES = range(-8, 8)
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
-FAILURES = ("error", "failed", "singular matrix", "timestep too small", "no such vector")
 
 PA_PATH = "xchip.xtop.xpa"
 
@@ -76,27 +77,30 @@ def pa_current(netlist):
     return "0 " + " ".join(f"{term[0]} {term[1:]}" for term in terms)
 
 
-def deck(header, netlist, vdd, iload, cload, vref2, code, meas, analysis, start=None):
-    """One operating point, from the baseline's nodes and the controller's nodesets when start is
-    given, else from gmin stepping in the reset state."""
-    if start is None:
-        state = f""".include {ROOT}/build/ctrl/ldo_ctrl_reset.nodeset
-.options klu noopiter"""
+def deck(header, netlist, vdd, iload, cload, vref2, code, meas, analysis, start=None, held=True):
+    """One operating point of the chip with the trim register at code and the measuring bit at meas.
+
+    When held, the controller's flip-flops are clamped by .ic lines and the point is the bias point
+    of a transient stopped after its first step, so that gmin and source stepping, when Newton
+    fails, keep the register's state. When not held (for the AC runs), the same state is only a
+    nodeset, and the point must start from the solved operating point at that code. start names
+    the .nodeset file of a solved point whose nodes seed Newton."""
+    register = register_cards(code, meas, "xchip", vdd)
+    if held:
+        state = register.replace(".nodeset ", ".ic ")
     else:
-        register = register_cards(code, meas, "xchip")
-        state = f"""{register}
-{solved_cards(start, register, "xchip")}
-* Gmin stepping drops the nodesets and settles in the reset state, so Newton starts from a solved
-* neighbour and the register's nodesets; the controller's outputs are read back. With the default
-* 100 iterations some measuring-mode points fell back to the transient operating point, which
-* took minutes.
-.options gminsteps=0 srcsteps=0 klu itl1=1000"""
+        state = register
+    if start is not None:
+        state += "\n" + solved_cards(start, register, "xchip")
     return f"""* trim search, code {code}, measuring mode {meas}
 .include {header}
 .include {netlist}
 .param vdd = {vdd}
 .include {ROOT}/cells/ldo_chip.spice
 {state}
+* KLU gave NaN in Newton on some codes at ss_cold and fell back to gmin stepping (a minute or
+* more); the default solver converged on the same points in about 60 iterations.
+.options itl1=300
 .include {ROOT}/benches/pins.inc
 .include {ROOT}/benches/idle.inc
 
@@ -110,17 +114,24 @@ cext vout 0 {cload - 10e-12}
 .control
 set num_threads=1
 alter vref2 dc = {vref2}
-op
+{"stop after 1" + chr(10) + "tran 1n 1n" if held else "op"}
 {analysis}
 .endc
 .end
 """
 
 
-def register_cards(code, meas, chip):
-    """The controller's nodesets with the trim register at code and the measuring bit at meas."""
+def register_cards(code, meas, chip, vdd):
+    """The controller's nodesets with the trim register at code and the measuring bit at meas, and
+    each high level at the chip's supply in place of the file's VPWR."""
     with open(os.path.join(ROOT, "build", "ctrl", "ldo_ctrl_trim.nodeset")) as handle:
         cards = handle.read()
+    supply = re.search(r"VPWR ([0-9.]+) V", cards)
+    if not supply:
+        raise BenchError("ldo_ctrl_trim.nodeset names no VPWR")
+    # a level follows '=' or a ternary's '?' or ':'
+    cards = re.sub(r"(=|\? |: )" + re.escape(supply.group(1)) + r"(?=[\s}]|$)",
+                   lambda match: f"{match.group(1)}{vdd:g}", cards)
     cards = re.sub(r"\btrim_code\b", f"({code})", cards)
     cards = re.sub(r"\btrim_meas\b", f"({meas})", cards)
     return cards.replace("v(xchip.", f"v({chip}.")
@@ -162,30 +173,19 @@ echo "psr_100k_db = $&psr_100k"
 """
 
 
-def run(folder, name, text):
-    return {key: number(value) for key, value in FIGURE.findall(run_log(folder, name, text))}
-
-
 def run_log(folder, name, text, timeout=900):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
+    """Runs one deck in folder through the model's runner, which fails on any ngspice failure."""
     try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}")
-    for line in log.splitlines():
-        if any(mark in line.lower() for mark in FAILURES):
-            raise BenchError(f"{name}: {line.strip()}")
-    return log
+        return spice.run(name, text, folder, timeout)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
+
+
+def run(folder, name, text, names):
+    try:
+        return spice.parse_figures(run_log(folder, name, text), names)
+    except spice.SimulationError as error:
+        raise BenchError(f"{name}: {error}") from None
 
 
 BASELINE = """set filetype=ascii
@@ -219,11 +219,19 @@ def baseline_nodesets(folder, raw_name, nodeset_name):
     return os.path.join(folder, nodeset_name)
 
 
-def figures(found, names, name):
-    missing = [key for key in names if key not in found]
+def choose(readings):
+    """The code found by the procedure (VOUT in measuring mode nearest VOUT in normal mode) and the
+    transistors' own best code (the parallel amplifier's current into VP nearest zero in normal
+    mode), from (VOUT, current) by (measuring bit, code); each code's line is printed."""
+    missing = [(meas, code) for meas in (0, 1) for code in CODES if (meas, code) not in readings]
     if missing:
-        raise BenchError(f"{name}: no value printed for {', '.join(missing)}")
-    return [found[key] for key in names]
+        raise BenchError(f"no reading at {missing}")
+    differences = [readings[1, code][0] - readings[0, code][0] for code in CODES]
+    currents = [readings[0, code][1] for code in CODES]
+    for code, difference, current in zip(CODES, differences, currents):
+        print(f"code {code:+d}: VOUT measuring less normal {1e3 * difference:+.3f} mV, "
+              f"parallel amplifier into VP {current:+.1f} nA")
+    return CODES[nearest_zero(differences)], CODES[nearest_zero(currents)]
 
 
 def nearest_zero(values):
@@ -242,52 +250,51 @@ def main():
     vref2 = 0.5 + plant
     os.makedirs(folder, exist_ok=True)
 
-    run(folder, "baseline", deck(header, netlist, vdd, iload, cload, vref2, 0, 0, BASELINE))
-    start = baseline_nodesets(folder, "baseline.raw", "baseline.nodeset")
-
     prints = OP_PRINTS.format(vdd=vdd, current=pa_current(netlist))
-    # Each point starts from the solution of its neighbour in the same mode, since Newton alone
-    # cannot move VOUT far in measuring mode. The measuring mode starts at code 0 from the
-    # normal-mode solution there and walks up, then down.
-    order = [(0, code) for code in CODES] + [(1, code) for code in range(0, 8)] + \
-        [(1, code) for code in range(-1, -9, -1)]
+    names = ["code_read", "meas_read", "vout_v", "pa_current_na"]
+    # Normal mode starts at code 0 from no nodeset, then each code from code 0's solution; the
+    # measuring mode starts at code 0 from the normal-mode solution there and walks up from its
+    # neighbour, then down, since Newton alone moves VOUT slowly in measuring mode.
+    order = [(0, 0)] + [(0, code) for code in CODES if code != 0] + \
+        [(1, code) for code in range(0, 8)] + [(1, code) for code in range(-1, -9, -1)]
     readings = {}
     solutions = {}
     for meas, code in order:
         name = f"op_{'measuring' if meas else 'normal'}_{code + 8:02d}"
-        if meas and code == 0:
+        if (meas, code) == (0, 0):
+            begin = None
+        elif meas and code == 0:
             begin = solutions[0, 0]
         elif meas:
             begin = solutions[1, code - 1 if code > 0 else code + 1]
         else:
-            begin = start
+            begin = solutions[0, 0]
         analysis = prints + BASELINE.replace("baseline.raw", name + ".raw")
         found = run(folder, name, deck(header, netlist, vdd, iload, cload, vref2, code, meas,
-                                       analysis, begin))
+                                       analysis, begin), names)
         solutions[meas, code] = baseline_nodesets(folder, name + ".raw", name + ".nodeset")
-        code_read, meas_read, vout, current = figures(
-            found, ["code_read", "meas_read", "vout_v", "pa_current_na"], name)
-        if abs(code_read - code) > 0.1 or abs(meas_read - meas) > 0.1:
-            raise BenchError(f"{name}: the controller holds code {code_read:.2f} and measuring "
-                             f"bit {meas_read:.2f}, not {code} and {meas}")
-        readings[meas, code] = (vout, current)
+        held_code(name, found, code, meas)
+        readings[meas, code] = (found["vout_v"], found["pa_current_na"])
 
-    differences = [readings[1, code][0] - readings[0, code][0] for code in CODES]
-    currents = [readings[0, code][1] for code in CODES]
-    for code, difference, current in zip(CODES, differences, currents):
-        print(f"code {code:+d}: VOUT measuring less normal {1e3 * difference:+.3f} mV, "
-              f"parallel amplifier into VP {current:+.1f} nA")
-    found_code = CODES[nearest_zero(differences)]
-    true_code = CODES[nearest_zero(currents)]
+    found_code, true_code = choose(readings)
     print(f"code_found = {found_code}")
     print(f"code_true = {true_code}")
     print(f"null_error_steps = {abs(found_code - true_code)}")
 
+    # The AC runs hold the register by nodesets alone, from the solved point at their code.
     for label, code in (("untrimmed", 0), ("trimmed", found_code)):
-        found = run(folder, f"ac_{label}", deck(header, netlist, vdd, iload, cload, vref2, code, 0,
-                                                 AC_PRINTS, start))
-        (psr,) = figures(found, ["psr_100k_db"], f"ac_{label}")
-        print(f"psr_{label}_100k_db = {psr}")
+        name = f"ac_{label}"
+        found = run(folder, name, deck(header, netlist, vdd, iload, cload, vref2, code, 0,
+                                       prints + AC_PRINTS, solutions[0, code], held=False),
+                    names + ["psr_100k_db"])
+        held_code(name, found, code, 0)
+        print(f"psr_{label}_100k_db = {found['psr_100k_db']}")
+
+
+def held_code(name, found, code, meas):
+    if abs(found["code_read"] - code) > 0.1 or abs(found["meas_read"] - meas) > 0.1:
+        raise BenchError(f"{name}: the controller holds code {found['code_read']:.2f} and "
+                         f"measuring bit {found['meas_read']:.2f}, not {code} and {meas}")
 
 
 if __name__ == "__main__":

@@ -360,8 +360,8 @@ Review of the power-on reset
 ----------------------------
 
 Moving the power-on reset into its own cell changed the architecture, so the cell had the same
-kind of review. The reviewer had the specification, the plan, the cell, its place in the chip and
-its block bench, and worked ramps from 1 us to 10 ms, stalls, ramps down and back up, dips of
+kind of review. The review worked from the specification, the plan, the cell, its place in the chip and
+its block bench, and ran ramps from 1 us to 10 ms, stalls, ramps down and back up, dips of
 several depths and lengths, EN toggling, and the extra process corners fs and sf at both
 temperature ends. Runs were of the cell alone on the schematic, with 1 kOhm from EN to VIN and
 30 fF on RST_N.
@@ -389,7 +389,7 @@ temperature ends. Runs were of the cell alone on the schematic, with 1 kOhm from
      - Dips with 1 us edges of 3 us or less, to 0.3 to 1.2 V, were missed at every corner, and
        on ss_hot 10 us dips to 0.4 to 0.8 V were missed.
      - Low. A dfrtp_1 of the controller kept both states through 10 us at 0 V in the
-       reviewer's runs
+       review's runs
      - The resistor pull-up of P1 catches the 10 us dips. A brownout path (peak-hold node and
        an lvt pfet to det) catches the shorter ones.
      - ``por_block`` (``signoff sim``, schematic, the reset of commit f378122): the 10 us

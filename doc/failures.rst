@@ -414,3 +414,21 @@ Fix: both benches allow Newton 1000 iterations (``itl1=1000``), and the trim sea
 point from the solution of its neighbour in the same mode. The loop bench then converged on
 ff_hot without the fallback, and a measuring-mode point that had run for minutes converged in
 10 s.
+
+In the next CI runs the same bench still failed at ss_cold. In a CI run of commit 6fb75a8 on
+this machine, the point at code -3 in normal mode with VREF2 17 mV low went to NaN in Newton
+("singular matrix" at a tap switch of ``ldo_trim``), and ngspice's transient operating point
+then failed with "timestep too small"; with VREF2 17 mV high, the first point ran past the
+bench's 900 s limit. Cause: KLU. The same deck with ngspice's default solver converged in 59
+iterations and 21 s, with code -3 read back. A gmin-stepping fallback was no answer while the
+register sat on nodesets, which stepping drops.
+
+Fix: the search's operating points drop KLU and hold the controller's flip-flops by ``.ic``
+lines, each point being the bias point of a transient stopped after its first step. ngspice
+keeps ``.ic`` nodes clamped through gmin and source stepping, so a point whose Newton fails
+steps to a solution with the register at its code: the code-0 point, which starts from no
+nodeset, took gmin stepping and about 100 s at ss_cold, and kept its code. The AC runs, which
+need the operating point without clamps, start from the solved point at their code with the
+register's nodesets, and both read the code back. A point costs 20 to 25 s at ss_cold (hand
+runs and ``signoff sim`` of trim_search at ss_cold, core extracted, working tree after commit
+e0246f3).

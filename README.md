@@ -171,8 +171,9 @@ The same target runs the trim's procedure (`tester_trim`, a command bench in
 whole chip and reads VOUT in normal mode and in measuring mode at codes 0 and +7, with TCLK
 stopped while the filter settles, and prints the code it finds beside the code from the parallel
 amplifier's own current into VP. CI judges the trim instead on operating points (`trim_search`):
-the register is set by nodesets, each of the 16 codes is solved in both modes, and AC runs at the
-code found.
+the register is held by `.ic` lines on the controller's flip-flops, each of the 16 codes is solved
+in both modes as the bias point of a transient stopped after its first step, and AC runs at the
+code found, from that point with the register on nodesets.
 
 ## Crossings
 
