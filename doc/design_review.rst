@@ -308,7 +308,8 @@ The VREF2 trim
 --------------
 
 The review of the plan beyond the specification found three faults in the plan's trim (B2, B3,
-B5), which the trim answers. Each figure names its run. No CI run of the final trim circuit finished within the session that built it, so the rows below quote the CI run of commit 3429ab7, whose trim differs from the final one in its switches, and single ``signoff sim`` runs.
+B5), which the trim answers. Each figure names its run; "the CI run of commit a540e1b" is the
+first whole run of the trim's final circuit, core extracted, which passed.
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +330,13 @@ B5), which the trim answers. Each figure names its run. No CI run of the final t
      - trim_search plants VREF2 17 mV low and high at every corner, solves the 16 codes in both
        modes, takes the code at which VOUT reads the same and compares it with the code at which
        the parallel amplifier's own devices source no current into VP (row trim_null, at most
-       one step): 0 steps at every corner and both plants in the CI run of commit 3429ab7 (codes -5 to +4 found). Row trim_psr at ss_hot after the code found: 29.98, 30.10 and 30.19 dB with VREF2 17 mV low, balanced and 17 mV high in that run, against 31.51 and 28.06 dB untrimmed.
+       one step): 0 steps at every corner and both plants in the CI run of commit a540e1b, codes
+       +4 and -5 at tt, +4 and -4 at ss_cold and ss_hot, +5 and -5 at ff_hot. In measuring mode
+       VOUT moves 9.4 to 9.6 mV a code, monotonic over the 16 codes (ss_cold, 17 mV low, in the
+       same bench under ``signoff sim``). Row trim_psr at ss_hot after the code found: 30.14 and
+       30.05 dB with VREF2 17 mV low and high, against 31.52 and 28.07 dB untrimmed and 30.11 dB
+       balanced (psr row, 10 mA, 100 pF), all in that run; the limit is the balanced figure less
+       0.5 dB, 29.6 dB.
    * - B3
      - A trim reset by EN is lost at every enable and reloaded while the loop regulates, and a
        code step of 17 to 24 mV reaches VOUT through the fast path as 40 to 58 mV.
@@ -338,23 +345,31 @@ B5), which the trim answers. Each figure names its run. No CI run of the final t
        value is code 0, no offset. The offset reaches the pair through a 2.1 MOhm, 7.6 pF filter
        whose capacitor returns to REF2. Trim frames carry the key 0101, four bits from the test
        key, and a stop bit.
-     - Rows trim_filter (time constant, at least 10 us): 12.3 to 19.6 us (trim_block at the four corners, schematic, final circuit). trim_load_vout (codes +7 and
-       then -8 loaded at 10 mA and 20 pF, VOUT within 3 %): 0.35 % at ss_hot (trim_load, schematic, controller replaced by a stand-in, first circuit). The reset bench on the gate
-       netlist checks code 0 after the power-on reset, the code kept and the measuring bit
-       cleared through an EN pulse; its planted case that resets the code from EN must give two
-       wrong outputs. The power-up bench starts with the code at -1 and the measuring bit set
-       and reads them cleared after the level trip (row powerup_trim_reset): under 0.1 mV at tt (signoff sim, core extracted, tree of commit 2ad4c84). The
-       system bench loads code -1 in a trim frame after its test frames and checks that no test
-       frame moved the code before it (function row).
+     - In the CI run of commit a540e1b: trim_filter (time constant, at least 10 us) 12.3 to
+       19.6 us; trim_load_vout (codes +7 and then -8 loaded at 10 mA and 20 pF, VOUT within
+       3 %) 0.27 to 0.35 %; powerup_trim_reset (the code at -1 and the measuring bit set before
+       the power-up ramp, read cleared after the level trip, at most 0.16 V) 6 uV to 83 uV; the
+       system bench loads code -1 in a trim frame after its test frames, reads at most 2.0 mV
+       on the trim outputs before it and code -1 after it, at the four corners (function row).
+       The reset bench on the gate netlist checks code 0 after the power-on reset, the code kept
+       and the measuring bit cleared through an EN pulse; its planted case that resets the code
+       from EN must give two wrong outputs. The fault trim_bit_ignored (one code bit dropped in
+       the register) fails the logic bench.
    * - B5
      - A trim row judged after the pin-level procedure needs about 100 us of whole-chip transient,
        twice a corner.
      - CI time
-     - The rows are judged on operating points with the register set by nodesets, 32 a run, each
-       started from a solved neighbour, then AC at the code found. One trim frame joins the system
-       bench, and the pin-level procedure runs in ``make tester``, with TCLK stopped while the
-       filter settles.
-     - The CI run of commit 3429ab7 took 47 minutes beside other runs on the same 8 cores, with the spec check at 1782 s and the faults at 1003 s. A clean run under 30 minutes has not been shown yet.
+     - The rows are judged on operating points, 32 a run, with the controller's flip-flops held
+       by ``.ic`` lines through a transient's bias point, so that gmin stepping keeps the code
+       when Newton fails, then AC at the code found. One trim frame joins the system bench, and
+       the pin-level procedure runs in ``make tester``, with TCLK stopped while the filter
+       settles.
+     - Not met. The CI run of commit a540e1b passed but took 69 minutes on 8 cores (``make
+       test`` 4168 s; spec check 3311 s, faults 832 s), over the 45 minutes allowed for both
+       versions. Its eight trim_search runs took 138 CPU-minutes of about 340, from 11 minutes
+       (tt) to 29 minutes (ff_hot, where most measuring-mode points fall back to gmin stepping,
+       about 100 s a point), and the system bench's longer transient 67. Listed in
+       ``signoff/pending`` as ci-time.
 
 Review of the power-on reset
 ----------------------------

@@ -432,3 +432,11 @@ need the operating point without clamps, start from the solved point at their co
 register's nodesets, and both read the code back. A point costs 20 to 25 s at ss_cold (hand
 runs and ``signoff sim`` of trim_search at ss_cold, core extracted, working tree after commit
 e0246f3).
+In the CI run of commit a540e1b all eight runs found the transistors' code. The cost moved to
+time: on ff_hot, Newton failed on most measuring-mode points even from the solved neighbour
+(one such point needed 1753 iterations when allowed 3000), each falling back to gmin stepping
+at about 100 s, so those two runs took 27 and 29 minutes against 11 at tt. ngspice's
+transient operating point is no way out: it stops after 10 us, before the trim's filter and
+ATEST's 10 MOhm and 10 pF have settled (VOUT 0.43 mV off the stepped solution, ATEST at 0.40 V
+against 1.74 V), and with its own settings it lost the code (hand runs of the ff_hot point at
+code +2, VREF2 17 mV low, from that run's folder). Still open; see ci-time in the pending list.
