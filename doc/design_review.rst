@@ -7,7 +7,8 @@ went into the plan and the bench or run that covers it, with its result so far. 
 of the plan against the specification added the cases R10 and R11, and a review of the first cut
 with an operating-point audit of every core device added DR10 to DR13. A third review, of the
 signed-off design, added DR14 to DR19, and a review of the plan beyond the specification added
-B1, which the soft start answers; both have their own table below.
+B1 to B5: the soft start answers B1, the VREF2 trim B2, B3 and B5, and the budget of the 0.1 V
+dropout version is the first step on B4; each has its own section below.
 
 Results name the run that made them. "Schematic" means the transistor netlists of the blocks with
 junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signoff run`` on
@@ -370,6 +371,86 @@ first whole run of the trim's final circuit, core extracted, which passed.
        (tt) to 29 minutes (ff_hot, where most measuring-mode points fall back to gmin stepping,
        about 100 s a point), and the system bench's longer transient 67. Listed in
        ``signoff/pending`` as ci-time.
+
+The 0.1 V dropout version: budget at 1.3 V
+------------------------------------------
+
+The review of the plan beyond the specification found that the second version, 1.2 V from VIN
+of 1.3 to 1.95 V, does not close with the shared follower (B4). Before any cell of that version,
+this budget puts a figure on each quantity at VIN = 1.3 V, 10 mA and 100 pF on ss_cold, the
+corner of highest threshold: first a hand estimate, then one operating point or AC run that
+checks it. The runs are ``signoff sim`` of the first version's benches at ``vdd=1.3`` in a
+scratch copy of the tree of commit 79bc398, with two changes that the version will make in cells
+of its own: the pass device is ``pfet_01v8_lvt`` 2000/0.35 (nf 200), and VIN_OK is tied to EN,
+since the first version's power-on reset trips at 1.25 to 1.47 V and held the references at
+ground (with it in place VOUT read 3.5 mV and PSR at 100 kHz 9.7 dB). The device sweeps are
+plain ngspice decks on the kit's ss models at -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 34 16
+
+   * - Quantity
+     - Hand estimate
+     - Check, and its figure
+     - Budget
+   * - VG at 10 mA
+     - In triode, I = k' (W/L) (Vov VSD - VSD^2/2) with VSD = 0.1 V, so Vov is about
+       I / (k' (W/L) VSD): 0.5 V or more for the first version's 800/0.15, which then needs
+       VG below ground.
+     - DC sweep of the device alone (VIN 1.3 V, drain 1.2 V): 800/0.15 needs VG = -0.03 V;
+       1600/0.15 0.12 V; 2000/0.15 0.16 V; ``pfet_01v8_lvt`` 2000/0.35 0.41 V. In the chip
+       (psr deck, core extracted): VG 0.411 V, VP 0.368 V, VOUT 1.1999 V.
+     - lvt 2000/0.35, VG 0.41 V; the follower's sink keeps 0.27 V over its VDSAT (VDS 0.41 V,
+       VDSAT 0.14 V, schematic run). A ``pfet_01v8`` of 2 mm would leave the sink in triode.
+   * - Gate pole
+     - Cgg of 2 mm at L = 0.35 um is 4 to 6 pF against 0.8 pF today; the follower's
+       1/gm is about 1 kOhm, so the pole sits near 30 MHz.
+     - Operating point in the chip: Cgg 4.40 pF (0.77 pF for the first version's device at
+       1.6 V); follower gm 1.05 mS at 36 uA (schematic run). With half of Cgg as Cgd times
+       1.55 for the pass stage's gain near 20 MHz, about 5.5 pF: pole near 30 MHz.
+     - Near 30 MHz against a crossover of 0.37 MHz at 10 mA and 0.66 MHz at 0.1 mA (loop
+       bench), 45 to 80 times. The follower keeps its 40 uA.
+   * - Quiescent current
+     - The first version's 189 uA at tt, less the few uA that the lower VIN takes from the
+       biases; no block adds current.
+     - iq bench at tt, vdd = 1.3: 183.9 uA.
+     - 184 uA against 250 uA; 66 uA left, enough for three times the follower's current if
+       it is needed.
+   * - Loop gain
+     - The pass stage's gain is gm / (gds + GL) with GL = 10 mA / 1.2 V = 8.3 mS. The first
+       version's device at 1.6 V: gm 76.8 mS, gds 9.0 mS, gain 4.4 (12.9 dB); the lvt device
+       at 1.3 V: gm 49.1 mS, gds 81.1 mS, gm / gds = 0.61, gain 0.55 (-5.2 dB). So the loop
+       loses about 18 dB at full load, and the parallel amplifier's crossover falls from 1.45 MHz
+       (loop bench on ss_cold at 1.6 V, CI run of commit a540e1b) toward 0.2 to 0.4 MHz.
+     - Loop bench, core extracted: crossover 0.37 MHz with 47.0 deg and 41.8 dB of margin at
+       10 mA; 0.66 MHz with 55.1 deg and 27.4 dB at 0.1 mA, where the device is in
+       saturation.
+     - Stable, with the crossover at a quarter of the first version's at full load.
+   * - PSR at 100 kHz
+     - vout / vin = (gm + gds) / ((gds + GL) (1 + T)). The factor (gds + GL) / (gm + gds) is
+       -3.3 dB for the lvt device, and T at 100 kHz about fc / 100 kHz = 3.7 from the fast
+       path, a little more with the slow path: 9 to 15 dB.
+     - psr bench, core extracted: 14.9 dB at 100 kHz (15.4 dB on the schematic), 48.8 dB at
+       1 kHz.
+     - 15 dB against 24 dB. To meet 24 dB the loop needs about 27 dB at 100 kHz, a crossover
+       near 2.2 MHz at 10 mA, six times today's, while the light-load crossover must stay
+       under the gate pole and the phase margin held.
+
+Rows expected to stay unmet, from this budget: psr_100k and psr_100k_stretch at 10 mA and
+1.3 V, at about 15 dB on ss_cold with the amplifiers of the first version. A wider device helps
+little: ``pfet_01v8_lvt`` 4000/0.35 in the same scratch copy gave 15.8 dB at 100 kHz and
+49.6 dB at 1 kHz, with the crossover at 0.48 MHz and 53.1 deg at 10 mA and 0.66 MHz and
+55.5 deg at 0.1 mA. The gain has to come from the amplifiers at 100 kHz: the slow path's share,
+which the first version gives up above a few hundred kHz, and the parallel amplifier's at full
+load, with the light-load crossover held under the gate pole. Each attempt and its figure will
+be written here. The droop bench (1 to 10 mA in 1 us) on ss_cold reads an undershoot of 42.5 to
+42.9 mV at 20 and 100 pF (limit 80 mV; the stretch row's 40 mV is missed, as it is on the
+first version's ss_hot) and a settling time of 2.40 us (limit 3 us), against 28.3 to 28.9 mV
+for the first version on ss_cold at 1.6 V (CI run of commit a540e1b); settle is at risk on ss_hot. Not
+yet run: vout at ff_hot's 1.95 V, where the larger device leaks more at the least load. psr_1k (48.8 dB),
+pm and gm (above) hold at ss_cold. The power-on reset's trip must move under 1.3 V at every
+corner, with its brownout path, in a cell of the version's own.
 
 Review of the power-on reset
 ----------------------------
