@@ -427,6 +427,16 @@ plain ngspice decks on the kit's ss models at -40 C.
        10 mA; 0.66 MHz with 55.1 deg and 27.4 dB at 0.1 mA, where the device is in
        saturation.
      - Stable, with the crossover at a quarter of the first version's at full load.
+   * - Amplifier headroom
+     - The PMOS bias line of the error and parallel amplifiers sits one VSG under VIN, about
+       0.9 to 1.2 V on ss_cold at -40 C for standard-threshold pfets of L = 1 to 4 um, and their
+       lvt input pairs need about 0.8 V over 0.5 V inputs, so at 1.3 V the tails have tens of mV.
+     - Operating point in the chip (schematic run): PB at 0.086 V, a VSG of 1.21 V; the
+       parallel amplifier's tail at VDS 56 mV against VDSAT 97 mV, carrying 4.6 uA of its
+       10 uA, and its PMOS mirror 1.8 uA; the error amplifier's tail at 71 mV under VIN.
+     - Not met by the first version's amplifiers: both need cells of the version's own with
+       current sources that keep saturation at 1.3 V on ss_cold, drawn like the first
+       version's. The PSR and loop figures below are those of starved amplifiers.
    * - PSR at 100 kHz
      - vout / vin = (gm + gds) / ((gds + GL) (1 + T)). The factor (gds + GL) / (gm + gds) is
        -3.3 dB for the lvt device, and T at 100 kHz about fc / 100 kHz = 3.7 from the fast
@@ -438,7 +448,11 @@ plain ngspice decks on the kit's ss models at -40 C.
        under the gate pole and the phase margin held.
 
 Rows expected to stay unmet, from this budget: psr_100k and psr_100k_stretch at 10 mA and
-1.3 V, at about 15 dB on ss_cold with the amplifiers of the first version. A wider device helps
+1.3 V, at about 15 dB on ss_cold with the amplifiers of the first version, starved as above; how
+much of the 9 dB that is missing the amplifiers' own headroom gives back is not known until they
+are redesigned. Tripling the parallel amplifier's tail (16 to 48 um) in the same scratch copy
+made it worse, 9.1 dB at 100 kHz and 31.1 dB at 1 kHz, since the wider tail only went deeper
+into triode and its PMOS mirror's gate fell to 0.04 V. A wider device helps
 little: ``pfet_01v8_lvt`` 4000/0.35 in the same scratch copy gave 15.8 dB at 100 kHz and
 49.6 dB at 1 kHz, with the crossover at 0.48 MHz and 53.1 deg at 10 mA and 0.66 MHz and
 55.5 deg at 0.1 mA. The gain has to come from the amplifiers at 100 kHz: the slow path's share,
