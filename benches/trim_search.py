@@ -77,21 +77,23 @@ def pa_current(netlist):
     return "0 " + " ".join(f"{term[0]} {term[1:]}" for term in terms)
 
 
-def deck(header, netlist, vdd, iload, cload, vref2, code, meas, analysis, start=None, held=True):
+def deck(header, netlist, vdd, iload, cload, vref2, code, meas, analysis, start=None, held=True,
+         logic=None):
     """One operating point of the chip with the trim register at code and the measuring bit at meas.
 
     When held, the controller's flip-flops are clamped by .ic lines and the point is the bias point
     of a transient stopped after its first step, so that gmin and source stepping, when Newton
     fails, keep the register's state. When not held (for the AC runs), the same state is only a
     nodeset, and the point must start from the solved operating point at that code. start names
-    the .nodeset file of a solved point whose nodes seed Newton."""
+    the .nodeset file of a solved point whose nodes seed Newton, and logic one at the same code
+    whose controller and trim switches seed theirs."""
     register = register_cards(code, meas, "xchip", vdd)
     if held:
         state = register.replace(".nodeset ", ".ic ")
     else:
         state = register
     if start is not None:
-        state += "\n" + solved_cards(start, register, "xchip")
+        state += "\n" + solved_cards(start, register, "xchip", logic)
     return f"""* trim search, code {code}, measuring mode {meas}
 .include {header}
 .include {netlist}
@@ -137,23 +139,35 @@ def register_cards(code, meas, chip, vdd):
     return cards.replace("v(xchip.", f"v({chip}.")
 
 
-def solved_cards(start, register, chip):
-    """The baseline's nodesets inside a chip, less the nodes that the register's cards set and the
-    nets that the register drives."""
+def solved_cards(start, register, chip, logic=None):
+    """The nodesets of a solved point inside a chip, less the nodes that the register's cards set
+    and the nets that the register drives. When logic names a solved point at the same code, the
+    controller's and the trim switches' nodes come from it."""
     held = set(re.findall(r"v\(([^)]+)\)", register))
     held |= {f"{chip}.trim{bit}" for bit in range(4)} | {f"{chip}.trim_meas"}
     # the register's master latches too, which still hold the neighbour's code
     register_cells = (f"{chip}.xctrl.xtrim_",)
+    decoded = (f"{chip}.xctrl.", f"{chip}.xtop.xtrim.")
+    same_code = read_cards(logic, chip) if logic else {}
     cards = []
-    with open(start) as handle:
-        for line in handle:
-            if not line.startswith(".nodeset v(xchip."):
-                continue
-            line = line.replace("v(xchip.", f"v({chip}.")
-            node = line.split("v(", 1)[1].split(")", 1)[0]
-            if node not in held and not node.startswith(register_cells):
-                cards.append(line)
+    for node, line in read_cards(start, chip).items():
+        if node in held or node.startswith(register_cells):
+            continue
+        if node.startswith(decoded) and node in same_code:
+            line = same_code[node]
+        cards.append(line)
     return "".join(cards)
+
+
+def read_cards(path, chip):
+    """A solved point's .nodeset lines inside the chip, by node."""
+    cards = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith(".nodeset v(xchip."):
+                line = line.replace("v(xchip.", f"v({chip}.")
+                cards[line.split("v(", 1)[1].split(")", 1)[0]] = line
+    return cards
 
 
 OP_PRINTS = """let code_read = (v(xchip.trim0) + 2*v(xchip.trim1) + 4*v(xchip.trim2) - 8*v(xchip.trim3))/{vdd}
@@ -269,9 +283,12 @@ def main():
             begin = solutions[1, code - 1 if code > 0 else code + 1]
         else:
             begin = solutions[0, 0]
+        # A neighbour's logic contradicts the new code, and from it Newton failed on most
+        # measuring-mode points on ff_hot; the normal-mode point at the same code has it right.
+        logic = solutions[0, code] if meas else None
         analysis = prints + BASELINE.replace("baseline.raw", name + ".raw")
         found = run(folder, name, deck(header, netlist, vdd, iload, cload, vref2, code, meas,
-                                       analysis, begin), names)
+                                       analysis, begin, logic=logic), names)
         solutions[meas, code] = baseline_nodesets(folder, name + ".raw", name + ".nodeset")
         held_code(name, found, code, meas)
         readings[meas, code] = (found["vout_v"], found["pa_current_na"])

@@ -337,7 +337,9 @@ first whole run of the trim's final circuit, core extracted, which passed.
        same bench under ``signoff sim``). Row trim_psr at ss_hot after the code found: 30.14 and
        30.05 dB with VREF2 17 mV low and high, against 31.52 and 28.07 dB untrimmed and 30.11 dB
        balanced (psr row, 10 mA, 100 pF), all in that run; the limit is the balanced figure less
-       0.5 dB, 29.6 dB.
+       0.5 dB, 29.6 dB. Through the pins alone, ``make tester`` finds +4 and -4 to -5 with
+       VREF2 17 mV low and high at tt, ss_cold and ss_hot and +5 and -5 at ff_hot, each within
+       one step of the transistors' code (the datasheet's table, runs named there).
    * - B3
      - A trim reset by EN is lost at every enable and reloaded while the loop regulates, and a
        code step of 17 to 24 mV reaches VOUT through the fast path as 40 to 58 mV.

@@ -439,4 +439,14 @@ at about 100 s, so those two runs took 27 and 29 minutes against 11 at tt. ngspi
 transient operating point is no way out: it stops after 10 us, before the trim's filter and
 ATEST's 10 MOhm and 10 pF have settled (VOUT 0.43 mV off the stepped solution, ATEST at 0.40 V
 against 1.74 V), and with its own settings it lost the code (hand runs of the ff_hot point at
-code +2, VREF2 17 mV low, from that run's folder). Still open; see ci-time in the pending list.
+code +2, VREF2 17 mV low, from that run's folder). The cause was the start: the neighbour's
+nodesets put the controller's decoding gates and the trim's tap switches in the neighbour's
+code, against the register's clamps. From the normal-mode point at the same code, which has
+them right, the same point converged by Newton in 52 iterations and 19 s (from the gmin-stepped
+point two codes away it took 47, so the analog start was never the trouble).
+
+Fix: a measuring-mode point takes the controller's and the trim switches' nodes from the
+normal-mode point at its own code, and the rest from its neighbour. ``signoff sim`` of
+trim_search on ff_hot with VREF2 17 mV low then took 13.7 minutes, with only the first
+measuring-mode point stepping gmin, and found the same code and PSR as the CI run (working
+tree after commit f40fd5b).

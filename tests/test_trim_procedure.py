@@ -163,3 +163,18 @@ def test_tester_refuses_an_empty_window():
     windows["normal_high"] = (60e-6, 60.05e-6)
     with pytest.raises(trim_search.BenchError, match="no samples"):
         tester_trim.window_reads(*waveform(WINDOWS, tester_trim.EXPECTED), windows)
+
+
+def test_solved_cards_take_the_logic_from_the_same_code(tmp_path):
+    neighbour = tmp_path / "neighbour.nodeset"
+    neighbour.write_text(".nodeset v(xchip.xtop.vp)=0.71\n"
+                         ".nodeset v(xchip.xctrl.n18)=0\n"
+                         ".nodeset v(xchip.xtop.xtrim.nt0)=1.95\n")
+    same_code = tmp_path / "same_code.nodeset"
+    same_code.write_text(".nodeset v(xchip.xtop.vp)=0.2\n"
+                         ".nodeset v(xchip.xctrl.n18)=1.95\n"
+                         ".nodeset v(xchip.xtop.xtrim.nt0)=0\n")
+    assert trim_search.solved_cards(str(neighbour), "", "xchip", str(same_code)) == (
+        ".nodeset v(xchip.xtop.vp)=0.71\n"
+        ".nodeset v(xchip.xctrl.n18)=1.95\n"
+        ".nodeset v(xchip.xtop.xtrim.nt0)=0\n")

@@ -240,15 +240,21 @@ at which that current crosses zero on the line through the two.
 
 | Corner | VREF2 planted | Code from the pins | Code from the transistors | Null from the pins / transistors | Step at VOUT (mV) | Read |
 |---|---|---|---|---|---|---|
-| tt | -17m | +4 | +4 | +4.17 / +4.22 | 9.26 | within one step |
+| tt | -17m | +4 | +4 | +4.17 / +4.21 | 9.26 | within one step |
 | tt | 17m | -4 | -5 | -4.49 / -4.73 | 9.24 | within one step |
 | ss_cold | -17m | +4 | +4 | +3.98 / +4.00 | 9.63 | within one step |
-| ss_cold | 17m | -4 | -5 | -4.34 / -4.76 | 9.61 | within one step |
+| ss_cold | 17m | -4 | -5 | -4.34 / -4.75 | 9.61 | within one step |
+| ss_hot | -17m | +4 | +4 | +3.98 / +3.99 | 10.01 | within one step |
+| ss_hot | 17m | -4 | -4 | -4.01 / -4.15 | 9.98 | within one step |
+| ff_hot | -17m | +5 | +5 | +4.55 / +4.55 | 8.55 | within one step |
+| ff_hot | 17m | -5 | -5 | -4.79 / -5.07 | 8.55 | within one step |
 
-These come from `make -j6 tester` on commit 00cd5bc (`signoff sim` of tester_trim, core
-extracted), whose circuit is that of the CI run below. The runs at ss_hot and ff_hot were stopped
-unfinished for lack of time and are not reported; the trim search in CI covers all four corners on
-operating points. Each run took about 50 minutes beside other work on 8 cores.
+These come from `make tester` runs of tester_trim (`signoff sim`, core extracted): tt and
+ss_cold ran to 18:42 on 2026-12-24 on the tree between commits 00cd5bc and 6fb75a8, ss_hot and
+ff_hot with `make -j2 tester-trim-ss_hot tester-trim-ff_hot` on commit a540e1b. The trim's
+cells, the controller and the procedure's deck are the same in all of them and in the CI run of
+the results table. The table is printed by `scripts/tester_table.py`. Each run took about 30 minutes with
+four side by side on 8 cores, and 50 minutes beside other work.
 
 ## Model
 
