@@ -384,7 +384,7 @@ corner of highest threshold: first a hand estimate, then one operating point or 
 checks it. The runs are ``signoff sim`` of the first version's benches at ``vdd=1.3`` in a
 scratch copy of the tree of commit 79bc398, with two changes that the version will make in cells
 of its own: the pass device is ``pfet_01v8_lvt`` 2000/0.35 (nf 200), and VIN_OK is tied to EN,
-since the first version's power-on reset trips at 1.25 to 1.47 V and held the references at
+since the first version's power-on reset trips at 1.24 to 1.48 V and held the references at
 ground (with it in place VOUT read 3.5 mV and PSR at 100 kHz 9.7 dB). The device sweeps are
 plain ngspice decks on the kit's ss models at -40 C.
 
@@ -466,7 +466,10 @@ first version's ss_hot) and a settling time of 2.40 us (limit 3 us), against 28.
 for the first version on ss_cold at 1.6 V (CI run of commit a540e1b); settle is at risk on ss_hot. Not
 yet run: vout at ff_hot's 1.95 V, where the larger device leaks more at the least load. psr_1k (48.8 dB),
 pm and gm (above) hold at ss_cold. The power-on reset's trip must move under 1.3 V at every
-corner, with its brownout path, in a cell of the version's own.
+corner, with its brownout path, in a cell of the version's own: ``lowdrop_por`` trips rising at
+0.91 to 1.21 V over the version's corners and fs and sf at both temperature ends, and catches
+every 1 to 10 us dip to 0.3 and 0.8 V (its block bench, schematic; the design failure note on
+the second version's power-on reset gives the runs). It is not yet in a chip.
 
 Review of the power-on reset
 ----------------------------

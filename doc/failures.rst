@@ -450,3 +450,32 @@ normal-mode point at its own code, and the rest from its neighbour. ``signoff si
 trim_search on ff_hot with VREF2 17 mV low then took 13.7 minutes, with only the first
 measuring-mode point stepping gmin, and found the same code and PSR as the CI run (working
 tree after commit f40fd5b).
+
+The second version's power-on reset tripped above its supply
+-----------------------------------------------------------
+
+A copy of ``ldo_por`` with a lower trip was the first cut of ``lowdrop_por``, for VIN of 1.3 V.
+It never tripped on a 1 ms ramp to 1.3 V at tt, ss_cold, ss_hot and fs at -40 C, with trips of
+1.35 to 1.48 V. Lowering the trip by the mirror's ratio widened its spread from 0.245 to 0.29 V,
+and with a mirror ten times wider the falling trip at tt fell to 0.54 V, since the mirror's gate
+charge held ``sx`` up. With the first version's long devices and its peak-hold brownout path,
+1 us dips from 1.3 to 0.8 V were missed on ss_cold, ss_hot and sf at -40 C: the brownout pfet
+sees about 0.5 V of gate drive, and ``sx`` carried about 2 pF. A balanced first buffer missed
+the same dip on sf at 85 C, and four timer pfets held reset 13 to 25 us after the trip.
+
+Fix: stack, mirror and hysteresis leg are one small lvt unit (0.42/2.5), the stack's upper diode
+in a well tied to ``sx``, so the trip follows one threshold and ``sx`` follows VIN down within a
+microsecond; the detector is then the brownout path, and the peak-hold path is gone. The first
+buffer is an lvt nfet against a weak pfet, and the timer has two pfets. The rising trip is 0.91
+to 1.21 V over tt, ss_cold, ss_hot, ff_hot and fs and sf at -40 and 85 C, with 33 to 43 mV of
+hysteresis, and every 1, 3 and 10 us dip to 0.3 and 0.8 V asserts reset (``signoff sim`` of
+lowdrop_por_block on the schematic, in a configuration written for the run with those corners).
+A ``dfrtp_1`` of the controller cleared, held and clocked at 0.90 V on sf and ff at 85 C, so the
+lowest trip is safe (plain ngspice, same models); at 0.6 V on ss_cold it failed to clock a 1.
+
+The block bench had three defects of its own, found by reading the waveforms. A dip counted as
+caught only if RST_N was low at the instant VIN returned, which called a dip missed when reset
+came 0.25 us later; a dip now counts when RST_N falls under VIN/2 between its start and 5 us
+after VIN is back. The hold after a 0.3 V dip read negative, since RST_N crosses VIN/2 while the
+cell is unpowered. The EN pulse at 40 us fell inside the release delay on sf at -40 C and now
+comes at 80 us.
