@@ -368,11 +368,11 @@ first whole run of the trim's final circuit, core extracted, which passed.
        the pin-level procedure runs in ``make tester``, with TCLK stopped while the filter
        settles.
      - Not met. The CI run of commit a540e1b passed but took 69 minutes on 8 cores (``make
-       test`` 4168 s; spec check 3311 s, faults 832 s), over the 45 minutes allowed for both
-       versions. Its eight trim_search runs took 138 CPU-minutes of about 340, from 11 minutes
-       (tt) to 29 minutes (ff_hot, where most measuring-mode points fall back to gmin stepping,
-       about 100 s a point), and the system bench's longer transient 67. Listed in
-       ``signoff/pending`` as ci-time.
+       test`` 4168 s), most measuring-mode points of trim_search on ff_hot falling back to gmin
+       stepping. With their start mended, the CI run of commit bc923ce took 57 minutes (3390 s;
+       spec check 2639 s, faults 728 s), still over the 45 minutes allowed for both versions: its
+       eight trim_search runs took 116 CPU-minutes, up to 17.6 minutes each, and the system
+       bench's longer transient 84. Listed in ``signoff/pending`` as ci-time.
 
 The 0.1 V dropout version: budget at 1.3 V
 ------------------------------------------

@@ -449,7 +449,8 @@ Fix: a measuring-mode point takes the controller's and the trim switches' nodes 
 normal-mode point at its own code, and the rest from its neighbour. ``signoff sim`` of
 trim_search on ff_hot with VREF2 17 mV low then took 13.7 minutes, with only the first
 measuring-mode point stepping gmin, and found the same code and PSR as the CI run (working
-tree after commit f40fd5b).
+tree after commit f40fd5b). In the CI run of commit bc923ce the eight runs took 10 to 17.6 minutes
+each beside the rest of the run, against 11 to 29 before, with the same figures.
 
 The second version's power-on reset tripped above its supply
 -----------------------------------------------------------

@@ -269,16 +269,18 @@ python3 -m pip install pytest matplotlib
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`.
 
-The CI run of commit a540e1b, the first with the trim's final circuit, passed on a clean clone
-with an empty HOME but took 69 minutes on 8 cores (`make test` 4168 s, as its log's last line
-says), over the specification's 30-minute aim and over the 45 minutes that the design review
-allows for both versions (B5); two tester runs shared the cores for its first 6 minutes.
-`signoff/core.toml` took 25 s and `signoff/ldo.toml` 4145 s: the spec check 3311 s and the six
-faults 832 s. Read from the file times of its run folders, the spec check's runs took about 340
-CPU-minutes: trim_search 138 (eight runs of 11 to 29 minutes; on ff_hot most measuring-mode
-points fall back to gmin stepping, about 100 s a point), the system bench 67 (up to 17.8 minutes
-a corner, its transient now 48.5 us for the trim frame), vout 52 (248 runs), startup 20,
-loop_channel 19 and sink 17. The CI run of commit a731f7b, before the trim, took 25 minutes
+The CI run of commit bc923ce passed on a clean clone with an empty HOME in 57 minutes on 8 cores
+(`make test` 3390 s, as its log's last line says), over the specification's 30-minute aim and
+over the 45 minutes that the design review allows for both versions (B5); a block's simulations
+shared the cores for its first 25 minutes. `signoff/core.toml` took 19 s and `signoff/ldo.toml`
+3368 s: the spec check 2639 s and the six faults 728 s. Read from the file times of its run
+folders, the largest users were trim_search (eight runs of up to 17.6 minutes, 116
+CPU-minutes), the system bench (up to 22 minutes a corner, 84 CPU-minutes, its transient now
+48.5 us for the trim frame), vout (248 runs, 40), sink (26), loop_channel (20) and startup (19).
+Its figures equal those of the CI run of commit a540e1b, which took 69 minutes (4168 s) while
+the search's measuring-mode points on ff_hot still fell back to gmin stepping, about 100 s a
+point (design failure note on operating points that start from nodesets). The CI run of commit
+a731f7b, before the trim, took 25 minutes
 (`make test` 1475 s): the spec check 969 s and five faults 492 s, the longest fault being
 soft_start_bypassed, which reruns all 48 runs of startup_overshoot on the patched copy. Earlier CI
 runs took 22 minutes (commit d61de03, before the soft start and the calibrated sink read of the
