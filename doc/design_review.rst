@@ -454,7 +454,14 @@ Rows expected to stay unmet, from this budget: psr_100k and psr_100k_stretch at 
 much of the 9 dB that is missing the amplifiers' own headroom gives back is not known until they
 are redesigned. Tripling the parallel amplifier's tail (16 to 48 um) in the same scratch copy
 made it worse, 9.1 dB at 100 kHz and 31.1 dB at 1 kHz, since the wider tail only went deeper
-into triode and its PMOS mirror's gate fell to 0.04 V. A wider device helps
+into triode and its PMOS mirror's gate fell to 0.04 V. With every PMOS current source and mirror of the amplifiers, the soft
+start and the trim (L of 0.35 um or more) made lvt instead, in the same scratch copy with the
+2 mm pass device (schematic runs): PB rose to 0.52 V and the parallel amplifier's mirror to
+0.51 V, PSR at 100 kHz reached 22.8 dB and at 1 kHz fell to 41.3 dB, with the crossover at
+0.47 MHz and 49.1 deg at 10 mA and 0.82 MHz and 54.1 deg at 0.1 mA. Both tails stayed in
+triode (VDS 57 and 71 mV against VDSAT 112 mV, 4.6 and 5.3 uA of 10), since the lvt input
+pairs need about 0.74 V over their 0.5 V inputs; the version's amplifiers need input pairs that
+leave the tail its headroom at 1.3 V, which is the next step. A wider device helps
 little: ``pfet_01v8_lvt`` 4000/0.35 in the same scratch copy gave 15.8 dB at 100 kHz and
 49.6 dB at 1 kHz, with the crossover at 0.48 MHz and 53.1 deg at 10 mA and 0.66 MHz and
 55.5 deg at 0.1 mA. The gain has to come from the amplifiers at 100 kHz: the slow path's share,
