@@ -2,11 +2,11 @@
 """trim_search: the VREF2 trim's production search on operating points, then PSR at the code found.
 
 VREF2 is planted off by SIGNOFF_PLANT. The trim register and the measuring-mode bit are set on the
-controller's flip-flops: by .ic clamps for the operating points, each the bias point of a transient
-stopped after its first step, and by nodesets for the AC runs. For each of the 16 codes we solve the chip in normal mode
-and in measuring mode, and the procedure takes the code at which VOUT reads the same in both. The
-transistors' own best code is the one at which the parallel amplifier sources no current into VP
-in normal mode. PSR at 100 kHz is then run at the code found.
+controller's flip-flops: by .ic clamps for the operating points, each the bias point of a
+transient stopped after its first step, and by nodesets for the AC runs. For each of the 16 codes
+we solve the chip in normal mode and in measuring mode, and the procedure takes the code at which
+VOUT reads the same in both. The transistors' own best code is the one at which the parallel
+amplifier sources no current into VP in normal mode. PSR at 100 kHz is then run at the code found.
 """
 import os
 import re
@@ -100,8 +100,8 @@ def deck(header, netlist, vdd, iload, cload, vref2, code, meas, analysis, start=
 .param vdd = {vdd}
 .include {ROOT}/cells/ldo_chip.spice
 {state}
-* KLU gave NaN in Newton on some codes at ss_cold and fell back to gmin stepping (a minute or
-* more); the default solver converged on the same points in about 60 iterations.
+* KLU went to NaN in Newton on some codes at ss_cold, which left only the slow fallbacks; the
+* default solver converged on the same points in about 60 iterations.
 .options itl1=300
 .include {ROOT}/benches/pins.inc
 .include {ROOT}/benches/idle.inc
@@ -202,12 +202,12 @@ def run(folder, name, text, names):
         raise BenchError(f"{name}: {error}") from None
 
 
-BASELINE = """set filetype=ascii
-write baseline.raw
+WRITE_RAW = """set filetype=ascii
+write {name}.raw
 """
 
 
-def baseline_nodesets(folder, raw_name, nodeset_name):
+def solved_nodesets(folder, raw_name, nodeset_name):
     """.nodeset lines for every node of a solved operating point."""
     with open(os.path.join(folder, raw_name)) as handle:
         lines = handle.read().splitlines()
@@ -266,9 +266,9 @@ def main():
 
     prints = OP_PRINTS.format(vdd=vdd, current=pa_current(netlist))
     names = ["code_read", "meas_read", "vout_v", "pa_current_na"]
-    # Normal mode starts at code 0 from no nodeset, then each code from code 0's solution; the
+    # Normal mode starts at code 0 from no nodeset, then each code from code 0's solution. The
     # measuring mode starts at code 0 from the normal-mode solution there and walks up from its
-    # neighbour, then down, since Newton alone moves VOUT slowly in measuring mode.
+    # neighbour, then down.
     order = [(0, 0)] + [(0, code) for code in CODES if code != 0] + \
         [(1, code) for code in range(0, 8)] + [(1, code) for code in range(-1, -9, -1)]
     readings = {}
@@ -286,10 +286,10 @@ def main():
         # A neighbour's logic contradicts the new code, and from it Newton failed on most
         # measuring-mode points on ff_hot; the normal-mode point at the same code has it right.
         logic = solutions[0, code] if meas else None
-        analysis = prints + BASELINE.replace("baseline.raw", name + ".raw")
+        analysis = prints + WRITE_RAW.format(name=name)
         found = run(folder, name, deck(header, netlist, vdd, iload, cload, vref2, code, meas,
                                        analysis, begin, logic=logic), names)
-        solutions[meas, code] = baseline_nodesets(folder, name + ".raw", name + ".nodeset")
+        solutions[meas, code] = solved_nodesets(folder, name + ".raw", name + ".nodeset")
         held_code(name, found, code, meas)
         readings[meas, code] = (found["vout_v"], found["pa_current_na"])
 

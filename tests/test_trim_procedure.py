@@ -92,7 +92,7 @@ def test_operating_point_is_read_from_its_first_row(tmp_path):
         "No. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(vout)\tvoltage\n"
         "\t2\tv(m.xchip.x1.m1#drain)\tvoltage\n\t3\ti(vin)\tcurrent\nValues:\n"
         " 0\t0\n\t1.2\n\t0.3\n\t-0.01\n 1\t1e-9\n\t1.1\n\t0.3\n\t-0.01\n")
-    path = trim_search.baseline_nodesets(str(tmp_path), "point.raw", "point.nodeset")
+    path = trim_search.solved_nodesets(str(tmp_path), "point.raw", "point.nodeset")
     assert open(path).read() == ".nodeset v(vout)=1.2\n"
 
 

@@ -144,7 +144,7 @@ value in wrong_outputs. It takes about a second.
 on sky130hd, with the ss_100C_1v60 and ff_n40C_1v95 libraries, a 5 % derate and TCLK at 250 ns. It
 prints route violations and the worst setup and hold slack from the flow's own log and report, in
 about 2 minutes on two threads. Its output stays under `build/flow`. The flow's hold repair adds no
-buffer, since the least hold slack is 0.14 ns at the fast corner (CI run of commit 3429ab7).
+buffer, since the least hold slack is 0.14 ns at the fast corner (CI runs of commits 3429ab7, a540e1b and bc923ce).
 
 ## Model
 

@@ -29,7 +29,8 @@ test finds from VOUT and an SoC loads once after power-up.
 
 With every test channel off, ATEST is not driven: into 10 MOhm the mux switches' leakage from the
 sink's replica node near VIN, the only channel above it on ff_hot, holds it at 72 uV on ss_cold, 79 mV at tt and 1.74 V on
-ff_hot (operating points of trim_search in the CI run of commit a540e1b, at 10 mA).
+ff_hot (operating points of trim_search in the CI run of commit a540e1b, core extracted, at
+10 mA).
 
 ## Operating conditions
 
