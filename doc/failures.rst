@@ -480,3 +480,62 @@ came 0.25 us later; a dip now counts when RST_N falls under VIN/2 between its st
 after VIN is back. The hold after a 0.3 V dip read negative, since RST_N crosses VIN/2 while the
 cell is unpowered. The EN pulse at 40 us fell inside the release delay on sf at -40 C and now
 comes at 80 us.
+
+The second version's operating-point bench filled the memory
+------------------------------------------------------------
+
+The operating-point bench of the 0.1 V dropout version printed its figures at ss_cold and then
+kept ngspice running at full load, its resident memory passing 2 GB within a minute; earlier
+runs of the same deck ended with the machine restarting. The deck took the least saturation
+margin as one expression of sixteen nested two-argument ``min()`` calls, and ngspice's control
+language spent its memory on that one line.
+
+Fix: the least margin is taken one comparison a line, with ``if``. The same run then ended in
+about 20 s. Benches of the version run under a memory limit (``ulimit -v``) while they are
+designed.
+
+The second version's error amplifier had 13 dB of gain
+------------------------------------------------------
+
+The first cut of ``lowdrop_ea`` put the native pair's drains straight on an lvt PMOS mirror, as
+the first version does with its pfet pair. At 1.3 V the mirror's VSG leaves the pair only
+0.25 V, and the native device at L = 0.5 has a gm / gds of about 5 there (73.5 against 14.7 uS
+a half, operating point on ss_cold). The first stage's gain was 13 dB, the slow path added
+little to the parallel amplifier's, and the loop gain was flat from 1 to 100 kHz: PSR read 21.7
+and 20.9 dB at 1 and 100 kHz on ss_cold at 10 mA (``signoff sim --schematic`` of psr), with VOUT
+10 mV low at the operating point.
+
+Fix: a folded cascode. The pair's drains sit 0.25 V under VIN on lvt pfet sources, and lvt pfet
+cascodes take the signal down to the first version's NMOS mirror; their gate comes from a
+replica of the cascode under a 100 kOhm resistor, so the fold sits I R under VIN at every
+corner. VE is again referred to ground, as in the first version, with its capacitor to VSS and
+an nfet common-source stage. PSR at ss_cold, 10 mA and 100 pF rose to 58.4 and 28.8 dB
+(same bench), and VOUT to 1.1998 V.
+
+The second version's pass device leaked past its least load on ff_hot
+---------------------------------------------------------------------
+
+With ``pfet_01v8_lvt`` of 2000/0.35 the loop bench on ff_hot at 0.1 mA found no crossover: the
+loop gain was under 0 dB at its lowest frequency. The operating point read VOUT 1.331 V with VG
+at 1.927 V, 23 mV under VIN, the follower out of saturation: the device leaked more than the
+load and the divider take. A sweep of the devices alone (plain ngspice, ff at 85 C, VSG = 0,
+VSD = 0.75 V) gave 89 uA per mm for the lvt device at L = 0.35, 7.5 at L = 0.5 and 2.6 at L =
+0.65, against 2.5 uA per mm for ``pfet_01v8`` at L = 0.15, which needs VG of 0.16 V on ss_cold.
+
+Fix: L = 0.5. At 2.4 mm it held VOUT at 1.2003 V on ff_hot at 0.1 mA and kept VG at 0.33 V on
+ss_cold at 10 mA (operating-point bench, schematic).
+
+The second version's PSR at 100 kHz fell to 11 dB on ss_hot
+-----------------------------------------------------------
+
+With the folded cascode PSR at 100 kHz read 28.3 dB on ss_cold but 11.1 dB on ss_hot, at 10 mA
+(psr bench, schematic). On ss_hot the native follower's VGS is -0.19 V, so VP sat 0.2 V over
+ground, and the common-source stage, the first version's 8/8 nfet, had 24 mV over its VDSAT: its
+output conductance took the gain at VP. The gain from VFB to VP at 100 kHz was 39 on ss_hot
+against 190 on ss_cold (AC probes of the internal nodes with VIN driven).
+
+Fix, in two steps. The common-source stage is 32/4, in weak inversion with 116 mV over its
+VDSAT on ss_hot; PSR at 100 kHz rose to 17.2 dB and at 1 kHz to 52.6 dB. The rest was the pass
+device's gm / gds in triode, 0.32 on ss_hot at 2.4 mm, so VG had to swing 4.1 times VIN's
+ripple; at 4.8 mm PSR at 100 kHz reads 25.8 dB and at 1 kHz 62.3 dB on ss_hot, and the phase
+margin on ff_hot at 0.1 mA and 100 pF rose from 54.6 to 57.4 deg (same benches).

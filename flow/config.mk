@@ -14,7 +14,10 @@ export SDC_FILE = $(LDO_FLOW_DIR)constraint.sdc
 
 # slow and fast corners for repair and reports
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LDO_SC_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+# flow/run.sh names the slow corner: ss_100C_1v60 for the first version, ss_n40C_1v28 for the
+# 0.1 V dropout version
+LDO_SLOW_CORNER ?= ss_100C_1v60
+export SLOW_LIB_FILES = $(LDO_SC_LIB)/sky130_fd_sc_hd__$(LDO_SLOW_CORNER).lib
 export FAST_LIB_FILES = $(LDO_SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 

@@ -1,6 +1,9 @@
 #!/usr/bin/env bash
 # Controller through the stock OpenROAD flow on sky130hd, prints route violations and worst slacks
+# usage: flow/run.sh [SLOW_CORNER]   the slow library's corner, ss_100C_1v60 unless named
 set -euo pipefail
+
+slow=${1:-ss_100C_1v60}
 
 root=$(pwd)
 out=${SIGNOFF_DIR:-build/flow}
@@ -17,7 +20,7 @@ for tool in make openroad yosys python3; do
 done
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "no OpenROAD flow under FLOW_HOME='${FLOW_HOME:-}'"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
-for corner in ss_100C_1v60 ff_n40C_1v95; do
+for corner in "$slow" ff_n40C_1v95; do
     lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib
     [ -f "$lib" ] || fail "liberty not found: $lib"
 done
@@ -34,7 +37,7 @@ out=$(cd "$out" && pwd)
 rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/flow.log"
 
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$out" \
-        LDO_CTRL_NETLIST="$root/$netlist" NUM_CORES="$threads" finish >"$out/flow.log" 2>&1; then
+        LDO_CTRL_NETLIST="$root/$netlist" LDO_SLOW_CORNER="$slow" NUM_CORES="$threads" finish >"$out/flow.log" 2>&1; then
     tail -n 40 "$out/flow.log" >&2
     fail "the flow stopped, see $out/flow.log"
 fi

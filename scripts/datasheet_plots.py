@@ -22,6 +22,8 @@ STARTUP_CORNERS = ["tt", "ss_hot"]
 STARTUP_LOAD = ("10m", "100p")
 
 FIGURE_SIZE = (5, 3.2)
+# put before each plot's title; main sets it from --label
+TITLE_LABEL = ""
 DPI = 100
 
 
@@ -120,7 +122,7 @@ def plot_loop(curves, path, command):
     magnitude.set_ylabel("|T| (dB)", fontsize=8)
     phase.set_ylabel("phase (deg)", fontsize=8)
     phase.set_xlabel("frequency (Hz)", fontsize=8)
-    magnitude.set_title(f"loop bench, {LOOP_CORNER}: loop gain at 0.1 and 10 mA, 20 and 100 pF", fontsize=8)
+    magnitude.set_title(f"{TITLE_LABEL}loop bench, {LOOP_CORNER}: loop gain at 0.1 and 10 mA, 20 and 100 pF", fontsize=8)
     magnitude.legend(fontsize=5.5, loc="lower left")
     for axis in (magnitude, phase):
         axis.grid(True, which="major", alpha=0.3)
@@ -142,7 +144,7 @@ def plot_droop(curves, step_start, path, command):
     axis.axvspan(0, 1, color="gray", alpha=0.15, label="load edge, 1 to 10 mA")
     axis.set_xlabel("time from the start of the step (us)", fontsize=8)
     axis.set_ylabel("VOUT (V)", fontsize=8)
-    axis.set_title(f"droop bench, {DROOP_CORNER}: 1 to 10 mA in 1 us, 20 and 100 pF", fontsize=8)
+    axis.set_title(f"{TITLE_LABEL}droop bench, {DROOP_CORNER}: 1 to 10 mA in 1 us, 20 and 100 pF", fontsize=8)
     axis.legend(fontsize=6, loc="lower right")
     axis.grid(True, alpha=0.3)
     axis.tick_params(labelsize=7)
@@ -165,7 +167,7 @@ def plot_startup(curves, path, command):
     iload, cload = STARTUP_LOAD
     axis.set_xlabel("time (us)", fontsize=8)
     axis.set_ylabel("voltage (V)", fontsize=8)
-    axis.set_title(f"startup bench, tt and ss_hot: {amps(iload)}, {farads(cload)}", fontsize=8)
+    axis.set_title(f"{TITLE_LABEL}startup bench, tt and ss_hot: {amps(iload)}, {farads(cload)}", fontsize=8)
     axis.legend(fontsize=6, loc="lower right")
     axis.grid(True, alpha=0.3)
     axis.tick_params(labelsize=7)
@@ -179,7 +181,11 @@ def main(argv=None):
     parser.add_argument("doc", help="where the PNGs go")
     parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "ldo.toml"))
     parser.add_argument("--command", default="make datasheet-plots", help="recorded in each PNG")
+    parser.add_argument("--prefix", default="", help="put before each PNG's name")
+    parser.add_argument("--label", default="", help="put before each plot's title")
     args = parser.parse_args(argv)
+    global TITLE_LABEL
+    TITLE_LABEL = args.label
 
     try:
         loops = {(iload, cload): loop_curve(os.path.join(
@@ -201,9 +207,10 @@ def main(argv=None):
     matplotlib.use("Agg")
 
     os.makedirs(args.doc, exist_ok=True)
-    plot_loop(loops, os.path.join(args.doc, "loop_gain.png"), args.command)
-    plot_droop(droops, step_start, os.path.join(args.doc, "load_step.png"), args.command)
-    plot_startup(startups, os.path.join(args.doc, "startup.png"), args.command)
+    names = [args.prefix + name for name in ("loop_gain.png", "load_step.png", "startup.png")]
+    plot_loop(loops, os.path.join(args.doc, names[0]), args.command)
+    plot_droop(droops, step_start, os.path.join(args.doc, names[1]), args.command)
+    plot_startup(startups, os.path.join(args.doc, names[2]), args.command)
 
     for (iload, cload), curve in loops.items():
         print(f"loop {LOOP_CORNER} iload={iload} cload={cload}: crossover {curve['crossover'] / 1e6:.4g} MHz, "
@@ -214,7 +221,7 @@ def main(argv=None):
     for corner, curve in startups.items():
         print(f"startup {corner} iload={iload} cload={cload}: VOUT {curve['final']:.4g} V, "
               f"peak {curve['peak']:.4g} V, within 3 % in {curve['t_on'] * 1e6:.4g} us")
-    for name in ("loop_gain.png", "load_step.png", "startup.png"):
+    for name in names:
         print(f"wrote {os.path.join(args.doc, name)}")
     return 0
 

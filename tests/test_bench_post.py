@@ -156,6 +156,15 @@ def test_droop_sign_of_an_overshoot():
     assert undershoot == pytest.approx(0.0, abs=1e-9)
 
 
+def test_droop_fails_while_vout_still_rises():
+    # VOUT still rising from start-up at the step, as the droop bench's 15 us step on ss_cold at
+    # VIN of 1.3 V: the undershoot would read negative and the row could not fail
+    times = [index * 1e-8 for index in range(4001)]
+    values = ramp(times, 10e-6, 21e-6, 0.0, 1.2)
+    with pytest.raises(WaveformError, match="had not settled"):
+        droop.droop(times, values, 20e-6)
+
+
 def test_startup_of_ramp():
     times = [index * 1e-8 for index in range(4001)]
     enable = ramp(times, 1e-6, 1.01e-6, 0.0, 1.8)

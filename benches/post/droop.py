@@ -12,6 +12,13 @@ SETTLE_BAND_V = 12e-3
 
 
 def droop(times, vout, step_start):
+    window = [value for time, value in zip(times, vout) if step_start - 2e-6 <= time <= step_start]
+    if not window:
+        raise WaveformError("no point in the 2 us before the step")
+    # a VOUT still rising from start-up would give an undershoot that cannot fail
+    if max(window) - min(window) > SETTLE_BAND_V:
+        raise WaveformError(f"VOUT moved {(max(window) - min(window)) * 1e3:.3g} mV in the 2 us before the step, "
+                            "so it had not settled from start-up")
     before = average(times, vout, step_start - 2e-6, step_start)
     after = [value for time, value in zip(times, vout) if time >= step_start]
     if not after:
