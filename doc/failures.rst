@@ -539,3 +539,17 @@ VDSAT on ss_hot; PSR at 100 kHz rose to 17.2 dB and at 1 kHz to 52.6 dB. The res
 device's gm / gds in triode, 0.32 on ss_hot at 2.4 mm, so VG had to swing 4.1 times VIN's
 ripple; at 4.8 mm PSR at 100 kHz reads 25.8 dB and at 1 kHz 62.3 dB on ss_hot, and the phase
 margin on ff_hot at 0.1 mA and 100 pF rose from 54.6 to 57.4 deg (same benches).
+
+The second version's operating point on ss_cold was no operating point
+----------------------------------------------------------------------
+
+The first whole run of ``signoff/lowdrop.toml`` read VOUT 0.666 V in the operating-point bench on
+ss_cold at 10 mA, with the pass device in saturation, where the psr and vout benches of the same
+run read a regulating chip. Its log showed gmin and source stepping failing and ngspice falling
+back to a transient operating point, which stopped with the soft start's ramp at 0.81 V, REF1 at
+0.28 V and VOUT at 2.4 times that: the ramp was still charging, so the point was none. The bench
+had none of the options that the vout and psr benches carry.
+
+Fix: ``.options klu noopiter``, as in the vout bench; the same point then converged by gmin
+stepping, with VOUT 1.2004 V and the ramp at VIN (``signoff sim --schematic`` of op on ss_cold).
+The bench now prints the ramp and reads no margin when VOUT is 3 % or more from 1.2 V.

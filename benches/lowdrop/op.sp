@@ -12,6 +12,11 @@ xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest lowdrop_chip
 iload vout 0 {iload}
 cext vout 0 10p
 
+* KLU and noopiter, as in the vout bench. Without them gmin and source stepping failed on
+* ss_cold, and the transient operating point that ngspice falls back to stopped with the soft
+* start's ramp at 0.8 V, REF1 at 0.28 V and VOUT at 0.67 V, which is no operating point.
+.options klu noopiter
+
 .control
 set num_threads=1
 op
@@ -23,6 +28,11 @@ if ctrl_high > 0.2
   echo "error: the controller's operating point has a test output high"
 else
 let vout_v = v(vout)
+* margins are read only at a regulating point
+if abs(vout_v - 1.2) > 0.036
+  echo "error: VOUT is $&vout_v V at the solved point, 3 % or more from 1.2 V"
+else
+let ramp_v = v(xchip.xtop.ramp)
 let vg_v = v(xchip.xtop.vg)
 let vp_v = v(xchip.xtop.vp)
 let ve_v = v(xchip.xtop.xea.ve)
@@ -31,6 +41,7 @@ let fold_v = v(xchip.xtop.xea.f2)
 let pb_v = v(xchip.xtop.pb)
 let nb_v = v(xchip.xtop.nb)
 echo "vout_v = $&vout_v"
+echo "ramp_v = $&ramp_v"
 echo "vg_v = $&vg_v"
 echo "vp_v = $&vp_v"
 echo "ve_v = $&ve_v"
@@ -158,6 +169,7 @@ if sat_trim_sink_mv < sat_least_mv
   let sat_least_mv = sat_trim_sink_mv
 end
 echo "sat_least_mv = $&sat_least_mv"
+end
 end
 .endc
 .end
