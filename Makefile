@@ -14,7 +14,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # that calibrate the sink read sit between the frames for channels 0 and 3 and their first sink
 # steps, so they need no zeros of their own.
 SYSTEM_FRAMES := idle:36 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:16 good:1:0:1 idle:8 good:2:0:1 idle:8 good:3:1:1 idle:24 exit idle:6 trim:-1:0 idle:6
-FRAMES := build/frames/sink.sp build/frames/system.sp
+# The 0.1 V dropout version's soft start brings VOUT up in 10.7 us at tt and about 15 us on
+# ss_cold at VIN of 1.3 V, so its system bench has seventy-two zeros ahead of the same frames.
+LOWDROP_SYSTEM_FRAMES := idle:72 $(wordlist 2,$(words $(SYSTEM_FRAMES)),$(SYSTEM_FRAMES))
+FRAMES := build/frames/sink.sp build/frames/system.sp build/frames/lowdrop_system.sp
 TT_BENCHES := vout psr loop droop
 
 .PHONY: all tools kit frames test pytest signoff ldo-tt clean
@@ -50,6 +53,10 @@ build/frames/sink.sp: scripts/frames.py Makefile
 build/frames/system.sp: scripts/frames.py Makefile
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/frames.py --start 1u --high '{vdd}' $(SYSTEM_FRAMES) -o $@
+
+build/frames/lowdrop_system.sp: scripts/frames.py Makefile
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/frames.py --start 1u --high '{vdd}' $(LOWDROP_SYSTEM_FRAMES) -o $@
 
 # the whole regulator at typical: VOUT, PSR, phase margin and droop
 ldo-tt: tools kit all
