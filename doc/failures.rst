@@ -553,3 +553,33 @@ had none of the options that the vout and psr benches carry.
 Fix: ``.options klu noopiter``, as in the vout bench; the same point then converged by gmin
 stepping, with VOUT 1.2004 V and the ramp at VIN (``signoff sim --schematic`` of op on ss_cold).
 The bench now prints the ramp and reads no margin when VOUT is 3 % or more from 1.2 V.
+
+The second version's slower start-up broke two benches' timing
+--------------------------------------------------------------
+
+At VIN of 1.3 V the soft start brings VOUT within 3 % of 1.2 V in 10.7 us at tt and about 15 us
+on ss_cold (startup bench), against 7.5 and 8.5 us for the first version. The droop bench's load
+step at 15 us then came while VOUT was still rising on ss_cold: it read 1.164 V before the step
+and an undershoot of -16.5 mV, a figure that the 80 mV row could never fail. The system bench
+read VOUT 0.923 V at tt 2.5 us ahead of its first frame, and its function check failed
+(``signoff sim --schematic`` of both, at those corners).
+
+Fix: the droop bench's post now fails when VOUT moves more than its 12 mV settling band in the
+2 us before the step, for both versions. The version's droop bench steps at 25 us and its
+system bench has seventy-two zeros ahead of its frames in place of thirty-six
+(``scripts/lowdrop_benches.py`` writes both changes, and the Makefile the second frame file).
+
+The second version's system bench failed on ss_cold and ss_hot
+--------------------------------------------------------------
+
+In the version's run on a clean clone of commit 029c3ef the function row failed on ss_cold and
+ss_hot. On both the trim register held code +4 (bit 2 high) from the start of the run: VIN is
+steady from the start, so the power-on reset never clears the register, and the operating
+point had come up with the bit set. On ss_cold the sink read through ATEST was 3.46 mA, 11 %
+under the sink's true 3.89 mA and under the 3.75 mA that the function check takes.
+
+Fix: the version's system bench takes the controller's reset nodesets, as its operating-point
+benches do, and the trim then held code 0 until the trim frame on both corners (``signoff sim
+--schematic`` of system). The first version's system bench takes none; its operating point has
+come up with code 0 at all four corners in every CI run since the trim, and it is left as it is.
+The sink's bias copy in ``lowdrop_ea`` is 18/1 against its 16/1 diode, 12.5 % more current.
