@@ -7,8 +7,8 @@ went into the plan and the bench or run that covers it, with its result so far. 
 of the plan against the specification added the cases R10 and R11, and a review of the first cut
 with an operating-point audit of every core device added DR10 to DR13. A third review, of the
 signed-off design, added DR14 to DR19, and a review of the plan beyond the specification added
-B1 to B5: the soft start answers B1, the VREF2 trim B2, B3 and B5, and the budget of the 0.1 V
-dropout version is the first step on B4; each has its own section below.
+B1 to B5: the soft start answers B1, the VREF2 trim B2, B3 and B5, and the 0.1 V dropout
+version, after its budget, B4; each has its own section below.
 
 Results name the run that made them. "Schematic" means the transistor netlists of the blocks with
 junction areas and estimated wire loads, simulated by ``signoff sim`` or ``signoff run`` on
@@ -477,6 +477,123 @@ corner, with its brownout path, in a cell of the version's own: ``lowdrop_por`` 
 0.91 to 1.21 V over the version's corners and fs and sf at both temperature ends, and catches
 every 1 to 10 us dip to 0.3 and 0.8 V (its block bench, schematic; the design failure note on
 the second version's power-on reset gives the runs). It is not yet in a chip.
+
+The 0.1 V dropout version as built
+----------------------------------
+
+The version is a chip of its own, ``lowdrop_chip``, with the first version's mux, sink and
+controller and a cell of its own for every block that had to change at 1.3 V. Its rows are in
+``signoff/lowdrop.toml``: the specification's binding rows with the same limits, at tt, ss_cold
+and ss_hot at 1.3 V and ff_hot at 1.95 V. Figures below are from ``signoff run
+signoff/lowdrop.toml`` on a clean clone of commit 79a4e0a ("the version's run"), on the
+schematics of its cells; no cell of the version is drawn (``signoff/pending``,
+lowdrop-core-layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result so far
+   * - B4
+     - At 0.1 V across it the pass device runs in triode, so its gate is several times larger
+       and must swing several times VIN's ripple at full load, while it must still turn off at
+       the least load on ff_hot; the first version's follower, pass device and amplifiers do not
+       close at 1.3 V (budget above).
+     - The version's PSR, loop and range
+     - ``lowdrop_pass``: ``pfet_01v8_lvt`` 4800/0.5. ``lowdrop_buf``: the native follower at
+       60 uA and a VG pull-up four times wider. ``lowdrop_ea``: a native pair folded into lvt
+       cascodes onto the first version's NMOS mirror, the cascodes' gate from a replica under a
+       resistor, an nfet common-source stage of 32/4. ``lowdrop_pa``: a native pair with lvt
+       PMOS diodes. ``lowdrop_softstart`` and ``lowdrop_trim``: lvt current sources.
+       ``lowdrop_por``: trip under 1.3 V.
+     - The version's run: PSR at 100 kHz 25.88 dB at ss_hot, 30.94 at tt, 37.72 at ss_cold and
+       37.76 at ff_hot (row psr_100k, at least 24 dB; the stretch row's 30 dB is missed at
+       ss_hot); PSR at 1 kHz 56.39 to 75.17 dB; phase margin 49.39 to 76.3 deg and gain
+       margin 15.79 to 36.61 dB over 0.1 to 10 mA and 20 to 100 pF, crossover 0.69 to 2.91 MHz;
+       undershoot 18.73 to 33.08 mV and settling 0.22 to 0.43 us; iq 216.93 uA and noise
+       43.44 uVrms at tt; start-up from EN 8.08 to 13.22 us, and a peak of at most 1.2176 V
+       after EN and after 1 and 10 us VIN ramps; sink 4.39 to 5.91 mA; the power-on reset's rising trip 0.93 to
+       1.20 V. The least saturation margin at 10 mA is 46.8 mV (table below, row
+       op_saturation). The fault pass_half_width (the pass device at 2400/0.5) failed
+       psr_100k, as it must. Not met: vout_3sigma, whose mean + 3 sigma over the other 239
+       mismatch runs' logs is 1.2363 V on ss_hot against 1.236 V, and which the run could not
+       judge, one operating point at tt having come up with the controller's SEL0 set
+       (``signoff/pending``).
+
+Operating point at 10 mA, from the version's op bench in the version's run (VIN 1.3 V, ff_hot
+1.95 V). The margin is VDS less VDSAT, in mV, of each device meant to be saturated; the bench
+prints all 22, and the table gives the least of each block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - VOUT (V)
+     - 1.201
+     - 1.200
+     - 1.201
+     - 1.201
+   * - VG, VP (V)
+     - 0.603, 0.472
+     - 0.444, 0.420
+     - 0.585, 0.427
+     - 1.537, 1.358
+   * - Pass device gm, gds (mS)
+     - 54.4, 79.3
+     - 76.9, 69.2
+     - 46.5, 82.7
+     - 79.0, 3.56
+   * - Pass device VDS / VDSAT (under 1 in triode)
+     - 0.38
+     - 0.53
+     - 0.33
+     - 3.37
+   * - Follower and its sink
+     - 645.0, 426.3
+     - 815.9, 304.5
+     - 650.4, 376.5
+     - 349.6, 1329.5
+   * - Error amplifier: tail, pair, fold, cascodes, mirror, cascode bias, common-source stage,
+       pull-up
+     - 109.1 (fold)
+     - 132.5 (fold)
+     - 125.6 (fold)
+     - 87.1 (fold)
+   * - Parallel amplifier: tail, pair, VP source and sink, mirror
+     - 115.5 (pair)
+     - 46.8 (pair)
+     - 100.5 (pair)
+     - 468.8 (VP source)
+   * - Trim source and sink, PB bias source
+     - 298.1 (PB source)
+     - 254.8 (PB source)
+     - 261.2 (PB source)
+     - 295.6 (trim sink)
+   * - Least of all
+     - 109.1
+     - 46.8
+     - 100.5
+     - 87.1
+
+At ff_hot the 0.65 V across the pass device puts it in saturation. Design failures met on the
+way, each with its run, are in the design failure notes on the second version (the error
+amplifier's 13 dB of gain, the pass device's leak on ff_hot, PSR at 100 kHz of 11 dB on ss_hot,
+a false operating point on ss_cold, the slower start-up's bench timing, and the system bench's
+trim state and sink read). The attempts on PSR
+at 100 kHz on ss_hot at 10 mA, each with ``signoff sim --schematic`` of psr: the first cut with
+a native pair into a PMOS mirror, 21.7 dB on ss_cold; the folded cascode with the first
+version's 8/8 common-source stage, 11.1 dB on ss_hot; with a 32/4 stage, 17.2 dB; and with the
+pass device at 4.8 mm in place of 2.4, 25.8 dB, met. The stretch row's 30 dB at ss_hot would
+need about 4 dB more loop gain at 100 kHz there; it is listed in ``signoff/pending``.
 
 Review of the power-on reset
 ----------------------------

@@ -580,6 +580,7 @@ under the sink's true 3.89 mA and under the 3.75 mA that the function check take
 
 Fix: the version's system bench takes the controller's reset nodesets, as its operating-point
 benches do, and the trim then held code 0 until the trim frame on both corners (``signoff sim
---schematic`` of system). The first version's system bench takes none; its operating point has
-come up with code 0 at all four corners in every CI run since the trim, and it is left as it is.
+--schematic`` of system). The first version's system bench takes none; its operating point came
+up with code 0 at all four corners in the CI runs of commits a540e1b and bc923ce, whose function
+rows passed, and it is left as it is.
 The sink's bias copy in ``lowdrop_ea`` is 18/1 against its 16/1 diode, 12.5 % more current.
