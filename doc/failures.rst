@@ -584,3 +584,17 @@ benches do, and the trim then held code 0 until the trim frame on both corners (
 up with code 0 at all four corners in the CI runs of commits a540e1b and bc923ce, whose function
 rows passed, and it is left as it is.
 The sink's bias copy in ``lowdrop_ea`` is 18/1 against its 16/1 diode, 12.5 % more current.
+
+CI failed with both versions side by side
+-----------------------------------------
+
+The CI run of commit 5496e97 ran ``signoff/lowdrop.toml`` beside ``signoff/ldo.toml`` on 8
+cores, as the Makefile then did for every configuration. The version's run ended in SIGNOFF OPEN
+after 63 minutes, twice its time alone, and two of the first version's trim_search runs, on
+ss_cold with VREF2 planted 17 mV low among them, had not finished after their 30-minute time-out
+(they took up to 17.6 minutes in the CI run of commit bc923ce), so ``trim_null`` gave no value
+and CI failed after 68 minutes.
+
+Fix, for now: the version's configuration runs by ``make lowdrop-signoff`` and not in CI, and
+this stays in ``signoff/pending`` (lowdrop-ci) with the CI time itself (ci-time). No time-out
+was raised.

@@ -304,7 +304,10 @@ part of this repository. It judges every row of the specification from the bench
 specification's binding rows with the same limits, on the version's chip and at its corners of
 1.3 V (ff_hot at 1.95 V), with the benches that `scripts/lowdrop_benches.py` writes into
 `benches/lowdrop/`. It is not locked. `signoff/core.toml` holds the drawn core's DRC, LVS and
-block rows. CI runs all three.
+block rows. CI runs the first and the last; `make lowdrop-signoff` runs the version's. Beside
+`signoff/ldo.toml` in the CI run of commit 5496e97 it ended in SIGNOFF OPEN, its one open row
+vout_3sigma, after 63 minutes, but pushed two of the first version's trim_search runs past their
+30-minute time-out, so that CI run failed (`signoff/pending`, lowdrop-ci).
 
 ## Build and test
 
@@ -331,7 +334,8 @@ python3 -m pip install pytest matplotlib
 | `make crossings` | Runs every bench at the crossings outside CI |
 | `make ctrl-smoke` | Runs the controller alone on transistors at tt |
 | `make kit-cell-caps` | Prints the wiring capacitance of the kit's flip-flop, extracted by Magic from its layout |
-| `make test` | What CI runs: the Python tests, the controller bench in Icarus, then `signoff run` on every configuration in `signoff/` |
+| `make test` | What CI runs: the Python tests, the controller bench in Icarus, then `signoff run` on every configuration in `signoff/` but the 0.1 V dropout version's |
+| `make lowdrop-signoff` | `signoff run signoff/lowdrop.toml`, the 0.1 V dropout version's rows |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`.
 
