@@ -339,6 +339,9 @@ python3 -m pip install pytest matplotlib
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`.
 
+The CI run of commit 57cc85f passed on a clean clone with an empty HOME in 42 minutes on 8 cores
+(`make test` 2525 s; `signoff/ldo.toml` 2512 s, its spec check 1844 s), with the 0.1 V dropout
+version's configuration out of CI, still over the specification's 30-minute aim.
 The CI run of commit bc923ce passed on a clean clone with an empty HOME in 57 minutes on 8 cores
 (`make test` 3390 s, as its log's last line says), over the specification's 30-minute aim and
 over the 45 minutes that the design review allows for both versions (B5); a block's simulations
