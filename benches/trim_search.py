@@ -3,10 +3,12 @@
 
 VREF2 is planted off by SIGNOFF_PLANT. The trim register and the measuring-mode bit are set on the
 controller's flip-flops: by .ic clamps for the operating points, each the bias point of a
-transient stopped after its first step, and by nodesets for the AC runs. For each of the 16 codes
-we solve the chip in normal mode and in measuring mode, and the procedure takes the code at which
-VOUT reads the same in both. The transistors' own best code is the one at which the parallel
-amplifier sources no current into VP in normal mode. PSR at 100 kHz is then run at the code found.
+transient stopped after its first step, and by nodesets for the AC runs. Each code is solved in
+normal mode and in measuring mode, and the procedure takes the code at which VOUT reads the same in
+both. The transistors' own best code is the one at which the parallel amplifier sources no current
+into VP in normal mode. Both readings move one way with the code, so the codes are walked from 0
+until each has changed sign between two neighbours, or has reached an end code. PSR at 100 kHz is
+then run at the code found.
 """
 import os
 import re
@@ -233,19 +235,53 @@ def solved_nodesets(folder, raw_name, nodeset_name):
     return os.path.join(folder, nodeset_name)
 
 
+def sequences(readings, codes):
+    """VOUT in measuring mode less normal mode, and the parallel amplifier's current in normal mode,
+    at each of codes."""
+    missing = [(meas, code) for meas in (0, 1) for code in codes if (meas, code) not in readings]
+    if missing:
+        raise BenchError(f"no reading at {missing}")
+    differences = [readings[1, code][0] - readings[0, code][0] for code in codes]
+    currents = [readings[0, code][1] for code in codes]
+    return differences, currents
+
+
+def next_code(readings):
+    """The code to solve next, or None when both readings have changed sign between neighbours or
+    reached an end code. The solved codes stay one unbroken run that holds 0, and the run grows on
+    the side where the reading that has not changed sign comes nearer zero."""
+    solved = sorted(code for meas, code in readings if meas == 0)
+    if not solved:
+        return 0
+    low, high = solved[0], solved[-1]
+    if solved != list(range(low, high + 1)):
+        raise BenchError(f"solved codes {solved} leave a gap")
+    for values in sequences(readings, solved):
+        if any(a * b <= 0 for a, b in zip(values, values[1:])):
+            continue
+        if low == high:
+            return high + 1 if high < CODES[-1] else low - 1
+        upward = abs(values[-1]) < abs(values[0])
+        if upward and high < CODES[-1]:
+            return high + 1
+        if not upward and low > CODES[0]:
+            return low - 1
+    return None
+
+
 def choose(readings):
     """The code found by the procedure (VOUT in measuring mode nearest VOUT in normal mode) and the
     transistors' own best code (the parallel amplifier's current into VP nearest zero in normal
-    mode), from (VOUT, current) by (measuring bit, code); each code's line is printed."""
-    missing = [(meas, code) for meas in (0, 1) for code in CODES if (meas, code) not in readings]
-    if missing:
-        raise BenchError(f"no reading at {missing}")
-    differences = [readings[1, code][0] - readings[0, code][0] for code in CODES]
-    currents = [readings[0, code][1] for code in CODES]
-    for code, difference, current in zip(CODES, differences, currents):
+    mode), from (VOUT, current) by (measuring bit, code); each solved code's line is printed."""
+    if next_code(readings) is not None:
+        raise BenchError("the solved codes bracket neither null: "
+                         f"{sorted(code for meas, code in readings if meas == 0)}")
+    codes = sorted(code for meas, code in readings if meas == 0)
+    differences, currents = sequences(readings, codes)
+    for code, difference, current in zip(codes, differences, currents):
         print(f"code {code:+d}: VOUT measuring less normal {1e3 * difference:+.3f} mV, "
               f"parallel amplifier into VP {current:+.1f} nA")
-    return CODES[nearest_zero(differences)], CODES[nearest_zero(currents)]
+    return codes[nearest_zero(differences)], codes[nearest_zero(currents)]
 
 
 def nearest_zero(values):
@@ -267,31 +303,32 @@ def main():
     prints = OP_PRINTS.format(vdd=vdd, current=pa_current(netlist))
     names = ["code_read", "meas_read", "vout_v", "pa_current_na"]
     # Normal mode starts at code 0 from no nodeset, then each code from code 0's solution. The
-    # measuring mode starts at code 0 from the normal-mode solution there and walks up from its
-    # neighbour, then down.
-    order = [(0, 0)] + [(0, code) for code in CODES if code != 0] + \
-        [(1, code) for code in range(0, 8)] + [(1, code) for code in range(-1, -9, -1)]
+    # measuring mode starts at code 0 from the normal-mode solution there, and each further code
+    # from its neighbour nearer 0.
     readings = {}
     solutions = {}
-    for meas, code in order:
-        name = f"op_{'measuring' if meas else 'normal'}_{code + 8:02d}"
-        if (meas, code) == (0, 0):
-            begin = None
-        elif meas and code == 0:
-            begin = solutions[0, 0]
-        elif meas:
-            begin = solutions[1, code - 1 if code > 0 else code + 1]
-        else:
-            begin = solutions[0, 0]
-        # A neighbour's logic contradicts the new code, and from it Newton failed on most
-        # measuring-mode points on ff_hot; the normal-mode point at the same code has it right.
-        logic = solutions[0, code] if meas else None
-        analysis = prints + WRITE_RAW.format(name=name)
-        found = run(folder, name, deck(header, netlist, vdd, iload, cload, vref2, code, meas,
-                                       analysis, begin, logic=logic), names)
-        solutions[meas, code] = solved_nodesets(folder, name + ".raw", name + ".nodeset")
-        held_code(name, found, code, meas)
-        readings[meas, code] = (found["vout_v"], found["pa_current_na"])
+    code = next_code(readings)
+    while code is not None:
+        for meas in (0, 1):
+            name = f"op_{'measuring' if meas else 'normal'}_{code + 8:02d}"
+            if (meas, code) == (0, 0):
+                begin = None
+            elif meas and code == 0:
+                begin = solutions[0, 0]
+            elif meas:
+                begin = solutions[1, code - 1 if code > 0 else code + 1]
+            else:
+                begin = solutions[0, 0]
+            # A neighbour's logic contradicts the new code, and from it Newton failed on most
+            # measuring-mode points on ff_hot; the normal-mode point at the same code has it right.
+            logic = solutions[0, code] if meas else None
+            analysis = prints + WRITE_RAW.format(name=name)
+            found = run(folder, name, deck(header, netlist, vdd, iload, cload, vref2, code, meas,
+                                           analysis, begin, logic=logic), names)
+            solutions[meas, code] = solved_nodesets(folder, name + ".raw", name + ".nodeset")
+            held_code(name, found, code, meas)
+            readings[meas, code] = (found["vout_v"], found["pa_current_na"])
+        code = next_code(readings)
 
     found_code, true_code = choose(readings)
     print(f"code_found = {found_code}")

@@ -37,10 +37,12 @@ XM1B f1 VREF1 tail VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=4 ad=11.6 as=11
 XM2A f2 VFB tail VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.3 ps=42.3
 XM2B f2 VFB tail VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.3 ps=42.3
 
-* fold current sources, 10 uA each, one unit of the PMOS bias diode: 5 uA to the pair's half,
-* 5 uA down the cascode
-XMF1 f1 PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
-XMF2 f2 PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+* fold current sources, 10 uA each, the PMOS bias diode's W/L: 5 uA to the pair's half, 5 uA
+* down the cascode
+* 32/2, four times the diode's area, because their mismatch set most of VOUT's spread: at 16/1
+* VOUT's sigma was 10.7 mV on ss_hot at 10 mA over 30 samples, at 32/2 7.4 mV
+XMF1 f1 PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=32.58 ps=32.58
+XMF2 f2 PB VIN VIN sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=32.58 ps=32.58
 
 * lvt pfet cascodes, 20/1 at 5 uA
 XMC1 d1 vcp f1 VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=20.58 ps=20.58

@@ -8,7 +8,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout-draw:
 	@command -v magic >/dev/null 2>&1 || { echo "layout: magic not found" >&2; exit 1; }
 	rm -rf $(LAYOUT_BUILD)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	for script in layout/core.tcl $(wildcard layout/lowdrop_*.tcl); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null || exit 1; \
+	done
 
 layout: layout-draw all
 	$(SIGNOFF) run signoff/core.toml

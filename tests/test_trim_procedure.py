@@ -49,6 +49,54 @@ def test_search_refuses_a_missing_code():
         trim_search.choose(readings)
 
 
+def walked(null_pins, null_transistors):
+    """The made-up readings at the codes that the search's walk asks for, in its order."""
+    known = made_up_readings(null_pins, null_transistors)
+    readings = {}
+    order = []
+    code = trim_search.next_code(readings)
+    while code is not None:
+        order.append(code)
+        readings[0, code] = known[0, code]
+        readings[1, code] = known[1, code]
+        code = trim_search.next_code(readings)
+    return readings, order
+
+
+@pytest.mark.parametrize("null_pins, null_transistors, found, true", [
+    (2.4, 2.6, 2, 3),
+    (-4.2, -3.9, -4, -4),
+    (-7.9, -7.6, -8, -8),
+    (0.0, 0.2, 0, 0),
+    (6.8, 9.0, 7, 7),
+    (-3.0, -1.0, -3, -1),
+])
+def test_walk_finds_the_codes_of_the_whole_sweep(null_pins, null_transistors, found, true):
+    readings, order = walked(null_pins, null_transistors)
+    assert trim_search.choose(readings) == (found, true)
+    assert order[0] == 0
+    assert len(order) < 16 or abs(null_transistors) > 7
+
+
+def test_walk_goes_toward_the_nulls_on_either_side():
+    assert walked(-4.2, -3.9)[1] == [0, 1, -1, -2, -3, -4, -5]
+    assert walked(4.2, 3.9)[1] == [0, 1, 2, 3, 4, 5]
+
+
+def test_search_refuses_a_walk_that_stopped_short():
+    readings, _ = walked(-4.2, -3.9)
+    del readings[0, -5], readings[1, -5]
+    with pytest.raises(trim_search.BenchError, match="bracket neither"):
+        trim_search.choose(readings)
+
+
+def test_search_refuses_a_gap_in_the_codes():
+    readings = made_up_readings(1.0, 1.0)
+    del readings[0, -5], readings[1, -5]
+    with pytest.raises(trim_search.BenchError, match="gap"):
+        trim_search.choose(readings)
+
+
 def test_register_levels_follow_the_supply(tmp_path, monkeypatch):
     cards = tmp_path / "build" / "ctrl"
     cards.mkdir(parents=True)
