@@ -24,9 +24,9 @@ LOWDROP_SYSTEM_FRAMES := idle:8 $(wordlist 2,$(words $(SYSTEM_FRAMES)),$(SYSTEM_
 FRAMES := build/frames/sink.sp build/frames/system.sp build/frames/lowdrop_system.sp
 TT_BENCHES := vout psr loop droop
 
-.PHONY: all tools kit frames test pytest signoff lowdrop-signoff ldo-tt clean
+.PHONY: all tools kit frames nodesets test pytest signoff lowdrop-signoff ldo-tt clean
 
-all: kit ctrl-netlist frames layout-draw
+all: kit ctrl-netlist frames nodesets layout-draw
 
 include mk/ctrl.mk
 include mk/layout.mk
@@ -46,6 +46,21 @@ kit:
 	  { echo "error: sky130A not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 	@test -f $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice || \
 	  { echo "error: sky130_fd_sc_hd not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+
+# each chip's operating point at tt, the whole-chip benches' Newton start
+LDO_CELLS := $(foreach cell,ldo_ea ldo_pa ldo_buf ldo_pass ldo_mux ldo_sink ldo_por ldo_softstart ldo_trim,cells/$(cell).spice)
+LOWDROP_CELLS := $(foreach cell,lowdrop_ea lowdrop_pa lowdrop_buf lowdrop_pass ldo_mux ldo_sink lowdrop_por lowdrop_softstart lowdrop_trim,cells/$(cell).spice)
+NODESETS := build/nodesets/ldo_chip.nodeset build/nodesets/lowdrop_chip.nodeset
+
+nodesets: $(NODESETS)
+
+build/nodesets/ldo_chip.nodeset: scripts/chip_nodesets.py benches/vout.sp cells/ldo_top.spice cells/ldo_chip.spice $(LDO_CELLS) $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/chip_nodesets.py benches/vout.sp --cells $(LDO_CELLS) --vdd 1.6 1.95 --kit $(PDK_ROOT) -o $@
+
+build/nodesets/lowdrop_chip.nodeset: scripts/chip_nodesets.py benches/lowdrop/vout.sp cells/lowdrop_top.spice cells/lowdrop_chip.spice $(LOWDROP_CELLS) $(CTRL_BUILD)/ldo_ctrl.spice $(CTRL_BUILD)/ldo_ctrl_reset.nodeset
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/chip_nodesets.py benches/lowdrop/vout.sp --cells $(LOWDROP_CELLS) --vdd 1.3 1.95 --kit $(PDK_ROOT) -o $@
 
 # TCLK and TDI sources of the test-mode benches
 frames: $(FRAMES)

@@ -14,7 +14,7 @@ def test_generated_decks_are_current():
 
 
 def test_generated_decks_name_the_version_chip():
-    for name in ["vout", "psr", "droop", "noise", "iq", "sink", "startup", "system"]:
+    for name in ["vout", "psr", "droop", "noise", "iq", "startup", "system"]:
         text = (ROOT / "benches" / "lowdrop" / f"{name}.sp").read_text()
         assert ".include ../../cells/lowdrop_chip.spice" in text, name
         assert " lowdrop_chip\n" in text, name

@@ -1,4 +1,4 @@
-* op: operating point of the 0.1 V dropout version at {iload}, schematic core only
+* op: operating point of the 0.1 V dropout version at {iload}, run by op.py on the simulated netlist
 .include ../../cells/lowdrop_chip.spice
 .include ../../build/ctrl/ldo_ctrl_reset.nodeset
 .include ../pins.inc
