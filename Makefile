@@ -5,11 +5,8 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-# The 0.1 V dropout version's configuration runs by make lowdrop-signoff, not in CI: beside
-# signoff/ldo.toml on 8 cores (CI run of commit 5496e97) it took 63 minutes and pushed two of the
-# first version's trim_search runs past their 30-minute time-out (signoff/pending, lowdrop-ci).
 LOWDROP_CONFIG := signoff/lowdrop.toml
-CONFIGS := $(filter-out %.limits.toml $(LOWDROP_CONFIG),$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Only the zeros that the checks need: thirty-six ahead of the first frame, so that VOUT has come up
 # through the soft start to within 6 mV of 1.2 V on every corner before the half microsecond ahead of
 # its start bit that the judge reads, eight ahead of each later frame, sixteen after the frame for channel 0 (the sink's first

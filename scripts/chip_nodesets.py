@@ -4,7 +4,8 @@
 The chip's vout deck is solved on the schematics at tt at two supplies, and each node's two
 voltages give .nodeset v(node)={a + b*vdd}, so that Newton starts near the solution at any
 corner's supply. Extraction keeps the drawn cells' net names, so the lines fit the extracted core
-too. Written into build/ by make, from the decks and cells named on the command line.
+too, less the nodes inside the kit's devices. Written into build/ by make, from the decks and
+cells named on the command line.
 
 Usage: chip_nodesets.py DECK --cells CELL.spice ... --vdd LOW HIGH --kit PDK_ROOT -o OUT
 """
@@ -88,6 +89,13 @@ def read_raw(path):
     return nodes
 
 
+def kept(node):
+    """False for a node inside a kit device of the regulator's cells (a resistor's body node), which
+    the extracted core names otherwise. ngspice ignores a nodeset on a missing node only when its
+    value is a plain number: with an expression it stops on a syntax error."""
+    return not (node.startswith("xchip.xtop.") and node.count(".") > 3)
+
+
 def lines_in_supply(low, high, vdd_low, vdd_high):
     """.nodeset lines through each node's voltage at the two supplies."""
     if set(low) != set(high):
@@ -96,6 +104,8 @@ def lines_in_supply(low, high, vdd_low, vdd_high):
         raise NodesetError(f"supplies {vdd_low} and {vdd_high} are not rising")
     cards = []
     for node in sorted(low):
+        if not kept(node):
+            continue
         slope = (high[node] - low[node]) / (vdd_high - vdd_low)
         offset = low[node] - slope * vdd_low
         sign = "-" if slope < 0 else "+"

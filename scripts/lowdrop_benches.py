@@ -28,7 +28,11 @@ STIMULUS = {
          "* the controller's flip-flops start the operating point in their reset state: VIN is steady\n"
          "* from the start, so the power-on reset never clears the trim register, and on ss_cold and\n"
          "* ss_hot at 1.3 V the point came up with trim bit 2 set\n"
-         ".include ../../build/ctrl/ldo_ctrl_reset.nodeset\n"),
+         ".include ../../build/ctrl/ldo_ctrl_reset.nodeset\n"
+         "* and the whole chip from its regulating point: from the controller's nodesets alone the\n"
+         "* point on ss_cold had every controller output at half VIN and VOUT at 1.17 V, the chip\n"
+         "* started over, and the controller missed every frame\n"
+         ".include ../../build/nodesets/lowdrop_chip.nodeset\n"),
         ("ven en_src 0 pwl(0 0 0.5u 0 0.51u {vdd})\n",
          "* enabled from the start: the run begins at the regulating operating point\n"
          "ven en_src 0 {vdd}\n"),

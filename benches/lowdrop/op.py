@@ -8,6 +8,7 @@ VDS and VDSAT.
 """
 import os
 import re
+import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -87,6 +88,31 @@ def rewrite(deck, schematic, simulated, cells):
     return REFERENCE.sub(replace, deck)
 
 
+def run(folder, text):
+    """The deck's ngspice log. A failed gmin stepping that a later stepping completed is how the
+    point was reached on ss_cold; any other failure mark fails the bench."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "op.sp"), "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=600)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "op.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exit {result.returncode}, see {folder}/op.log")
+    lines = log.splitlines()
+    for number, line in enumerate(lines):
+        lowered = line.lower()
+        if not any(mark in lowered for mark in spice.FAILURE_MARKS):
+            continue
+        if re.fullmatch(r"warning: (dynamic )?gmin stepping failed", lowered.strip()) and \
+                any("stepping completed" in later.lower() for later in lines[number + 1:]):
+            continue
+        raise BenchError(f"log line {number + 1}: {line.strip()} (in {folder}/op.log)")
+    return log
+
+
 def main():
     try:
         header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
@@ -111,14 +137,7 @@ def main():
             target = line.split(None, 1)[1].strip()
             line = ".include " + os.path.normpath(os.path.join(folder_of_deck, target))
         out.append(line)
-    os.makedirs(folder, exist_ok=True)
-    try:
-        log = spice.run("op", "\n".join(out) + "\n", folder)
-    except spice.SimulationError as error:
-        raise BenchError(str(error)) from None
-    for line in log.splitlines():
-        if line.startswith("error:"):
-            raise BenchError(line)
+    log = run(folder, "\n".join(out) + "\n")
     try:
         figures = spice.parse_figures(log, FIGURES)
     except spice.SimulationError as error:
