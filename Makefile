@@ -15,9 +15,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # that calibrate the sink read sit between the frames for channels 0 and 3 and their first sink
 # steps, so they need no zeros of their own.
 SYSTEM_FRAMES := idle:36 wrongkey:0110:0:1:1 idle:8 cut:5 idle:8 good:0:1:1 idle:16 good:1:0:1 idle:8 good:2:0:1 idle:8 good:3:1:1 idle:24 exit idle:6 trim:-1:0 idle:6
-# The 0.1 V dropout version's system bench starts from the enabled chip's operating point, so
-# eight zeros ahead of the same frames are enough.
-LOWDROP_SYSTEM_FRAMES := idle:8 $(wordlist 2,$(words $(SYSTEM_FRAMES)),$(SYSTEM_FRAMES))
+# The 0.1 V dropout version's soft start brings VOUT up in 10.7 us at tt and about 15 us on
+# ss_cold at VIN of 1.3 V, so its system bench has seventy-two zeros ahead of the same frames.
+LOWDROP_SYSTEM_FRAMES := idle:72 $(wordlist 2,$(words $(SYSTEM_FRAMES)),$(SYSTEM_FRAMES))
 FRAMES := build/frames/sink.sp build/frames/system.sp build/frames/lowdrop_system.sp
 TT_BENCHES := vout psr loop droop
 

@@ -12,7 +12,7 @@ datasheet-plots: tools kit all
 	$(PLOTS_SIM) startup --corner tt,ss_hot --at iload=10m --at cload=100p --out $(PLOTS_BUILD)/startup
 	$(PYTHON) scripts/datasheet_plots.py $(PLOTS_BUILD) doc
 
-# the same curves of the 0.1 V dropout version, at VIN of 1.3 V (tt and ss_hot), core on schematics
+# the same curves of the 0.1 V dropout version, at VIN of 1.3 V (tt and ss_hot), core extracted
 LOWDROP_PLOTS_BUILD := build/plots-lowdrop
 LOWDROP_PLOTS_SIM := $(SIGNOFF) sim signoff/lowdrop.toml --samples 0 -j 2
 
