@@ -1,7 +1,6 @@
 * noise: output noise at 10 mA, 10 Hz to 100 kHz
 .include ../cells/ldo_chip.spice
 .include ../build/ctrl/ldo_ctrl_reset.nodeset
-.include ../build/nodesets/ldo_chip.nodeset
 .include pins.inc
 .include idle.inc
 
@@ -13,8 +12,9 @@ xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
 iload vout 0 10m
 cext vout 0 10p
 
-* the chip's nodesets, as in the vout bench, and no KLU: ngspice's noise analysis does not run
-* with it
+* noopiter, as in the loop bench: the whole chip's operating point needs gmin stepping.
+* No KLU here: ngspice's noise analysis does not run with it.
+.options noopiter
 
 .control
 set num_threads=1

@@ -1,7 +1,6 @@
 * psr: supply rejection at 10 mA and {cload}
 .include ../cells/ldo_chip.spice
 .include ../build/ctrl/ldo_ctrl_reset.nodeset
-.include ../build/nodesets/ldo_chip.nodeset
 .include pins.inc
 .include idle.inc
 
@@ -13,8 +12,8 @@ xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
 iload vout 0 {iload}
 cext vout 0 {cload-10p}
 
-* KLU and the chip's nodesets, as in the vout bench
-.options klu
+* KLU and noopiter, as in the loop bench: the whole chip's operating point needs gmin stepping
+.options klu noopiter
 
 .control
 set num_threads=1

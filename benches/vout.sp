@@ -1,7 +1,6 @@
 * vout: output voltage at {iload}, operating point with the controller in reset
 .include ../cells/ldo_chip.spice
 .include ../build/ctrl/ldo_ctrl_reset.nodeset
-.include ../build/nodesets/ldo_chip.nodeset
 .include pins.inc
 .include idle.inc
 
@@ -13,10 +12,10 @@ xchip vin 0 vout en vref1 vref2 ibias tclk tdi atest ldo_chip
 iload vout 0 {iload}
 cext vout 0 10p
 
-* KLU. Newton starts from the chip's nodesets, which make solves at tt at two supplies, and
-* converges in about 15 iterations where gmin stepping from the controller's nodesets alone
-* took 500 to 2,900; on ss_cold it still falls back to gmin stepping.
-.options klu
+* KLU and noopiter: at ff_hot this operating point took 7 to 8 s against 20 s with the default
+* solver and no options. Newton from the nodesets alone never converges on the whole chip, so
+* noopiter goes straight to gmin stepping instead of spending its iterations first.
+.options klu noopiter
 
 .control
 set num_threads=1

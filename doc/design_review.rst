@@ -524,9 +524,10 @@ lowdrop-core-layout).
        judge, one operating point at tt having come up with the controller's SEL0 set
        (``signoff/pending``).
 
-Operating point at 10 mA, from the version's op bench in the version's run (VIN 1.3 V, ff_hot
-1.95 V). The margin is VDS less VDSAT, in mV, of each device meant to be saturated; the bench
-prints all 22, and the table gives the least of each block.
+Operating point at 10 mA, from the version's op bench in ``signoff run signoff/lowdrop.toml`` on
+a clean clone of commit 8566f82, core extracted (VIN 1.3 V, ff_hot 1.95 V). The margin is VDS
+less VDSAT, in mV, of each device meant to be saturated; the bench prints all 22, and the table
+gives the least of each block.
 
 .. list-table::
    :header-rows: 1
@@ -543,14 +544,14 @@ prints all 22, and the table gives the least of each block.
      - 1.201
      - 1.201
    * - VG, VP (V)
-     - 0.603, 0.472
-     - 0.444, 0.420
-     - 0.585, 0.427
-     - 1.537, 1.358
+     - 0.603, 0.473
+     - 0.444, 0.421
+     - 0.586, 0.429
+     - 1.537, 1.357
    * - Pass device gm, gds (mS)
-     - 54.4, 79.3
-     - 76.9, 69.2
-     - 46.5, 82.7
+     - 54.5, 79.0
+     - 77.0, 69.0
+     - 46.6, 82.4
      - 79.0, 3.56
    * - Pass device VDS / VDSAT (under 1 in triode)
      - 0.38
@@ -558,31 +559,31 @@ prints all 22, and the table gives the least of each block.
      - 0.33
      - 3.37
    * - Follower and its sink
-     - 645.0, 426.3
-     - 815.9, 304.5
-     - 650.4, 376.5
-     - 349.6, 1329.5
+     - 644.6, 426.7
+     - 815.7, 304.6
+     - 649.9, 377.0
+     - 349.6, 1329.6
    * - Error amplifier: tail, pair, fold, cascodes, mirror, cascode bias, common-source stage,
        pull-up
-     - 109.1 (fold)
-     - 132.5 (fold)
-     - 125.6 (fold)
-     - 87.1 (fold)
+     - 125.7 (fold)
+     - 152.1 (cascode bias)
+     - 128.4 (fold)
+     - 98.9 (fold)
    * - Parallel amplifier: tail, pair, VP source and sink, mirror
-     - 115.5 (pair)
-     - 46.8 (pair)
-     - 100.5 (pair)
-     - 468.8 (VP source)
+     - 115.0 (pair)
+     - 47.1 (pair)
+     - 97.4 (pair)
+     - 469.0 (VP source)
    * - Trim source and sink, PB bias source
-     - 298.1 (PB source)
-     - 254.8 (PB source)
-     - 261.2 (PB source)
+     - 298.0 (PB source)
+     - 254.6 (PB source)
+     - 261.1 (PB source)
      - 295.6 (trim sink)
    * - Least of all
-     - 109.1
-     - 46.8
-     - 100.5
-     - 87.1
+     - 115.0
+     - 47.1
+     - 97.4
+     - 98.9
 
 At ff_hot the 0.65 V across the pass device puts it in saturation. Design failures met on the
 way, each with its run, are in the design failure notes on the second version (the error

@@ -598,3 +598,76 @@ and CI failed after 68 minutes.
 Fix, for now: the version's configuration runs by ``make lowdrop-signoff`` and not in CI, and
 this stays in ``signoff/pending`` (lowdrop-ci) with the CI time itself (ci-time). No time-out
 was raised.
+
+Both versions side by side over 45 minutes
+------------------------------------------
+
+With the version's configuration back in CI, the CPU time of the two runs added up to about 460
+core-minutes, which on 8 cores is close to an hour. We took these from the per-run times of the
+CI run of commit 57cc85f and of the version's run on a clean clone of commit 79a4e0a: the system
+benches (75 and 72 core-minutes), the first version's trim_search (92, eight runs of 10 to 15
+minutes), the vout benches (27.5 and 47) and the sink benches (19 and 17).
+
+What we changed:
+
+1. trim_search walks from code 0 toward the two nulls, one code at a time in normal and measuring
+   mode, until VOUT's difference and the parallel amplifier's current have each changed sign
+   between two neighbours, in place of solving all sixteen codes. Both readings move one way with
+   the code, so the nearest code to each null is one of the two around its change of sign. On
+   ss_cold with VREF2 planted 17 mV high (``signoff sim`` on the tree of commit f3d1e38 with the
+   change) it solved codes -5 to +1 in 5.6 minutes and gave the full sweep's codes (-4 and -4)
+   and PSR (34.2457 dB).
+2. The version's system bench starts from the enabled chip's regulating point, with eight zeros
+   ahead of the first frame in place of seventy-two, so its run is 41.5 us in place of 57.5 us.
+   The point starts from nodesets of every node of the chip, which ``make`` solves at tt at two
+   supplies (``scripts/chip_nodesets.py``), each node a straight line in VIN.
+3. The version's sink row takes the system bench's true sink current, the sum of the sink's
+   mirror slices in channel 3's step, and its own sink bench is gone. The first version's sink
+   bench read 0.5 to 1.6 % more from the supply's step at each corner in the run of commit
+   79a4e0a.
+
+On the way to change 2, the system bench's first operating point on ss_cold had every controller
+output at 0.61 V and VOUT at 0.15 V; the chip then started over and missed every frame
+(``signoff sim`` on the tree of commit 296458e with the chip's nodesets added, schematics). The
+same deck solved with ``op`` alone gave VOUT of 1.200 V and the controller in reset with bypass
+off, and 0.15 V with it on: with bypass, true gmin stepping on ss_cold ends at a point that is no
+solution. The bench now solves its operating point with bypass off, stops after it, and resumes
+the transient with bypass on. ``delete 1`` clears the stop, else ``resume`` stops again at
+once; ``delete all`` drops the saves of the sink's drain currents as well, and the first run
+that used it read a true sink current of 1.3 nA on ss_hot and ff_hot. A run of the first version's system bench changed the same way but with bypass on, on
+ff_hot and ss_cold, ended with its post finding two relay closures in channel 0's window; we did
+not follow it further, and that bench is as it was.
+
+The chip's nodesets did not pay in the vout, psr and loop benches. Newton from them converged in
+13 to 19 iterations where gmin stepping took 500 to 2,900, but a vout run spends about 7 s in
+reading and expanding the netlist, and on ss_cold Newton fails from the tt point and gmin stepping
+follows after 100 iterations: the version's vout bench took 41 core-minutes in place of 47 (its
+``signoff run`` on a clean clone of commit 8566f82), and the first version's loop runs on ss_cold took
+32 to 36 s against 14 to 16 s. Those benches keep noopiter. ngspice also stops on a syntax error
+for a nodeset whose value is an expression on a node that is missing, where it ignores a plain
+number, so the generator leaves out the body nodes of the kit's resistors, which extraction names
+otherwise; the drawn cells' nets carry the schematic's names.
+
+The second version's VOUT spread: one sample in a test state
+-------------------------------------------------------------
+
+Two runs of ``signoff/lowdrop.toml`` could not judge vout_3sigma, each for one mismatch sample of
+240 whose operating point had a test output of the controller high: tt at 0.1 mA sample 9 with
+noopiter (clean clone of commit 79a4e0a), and ss_cold at 10 mA sample 14 starting from the chip's
+nodesets without noopiter (clean clone of commit 8566f82). In both, gmin stepping solved the
+flip-flops too, and nothing in it keeps them in their reset state.
+
+Fix: the version's vout bench holds every flip-flop in its reset state by .ic lines at the deck's
+supply (``build/ctrl/ldo_ctrl_reset_held.ic``, which ``make`` writes from the reset nodesets)
+through a transient operating point that stops after its first step, as the trim search does.
+Rerun by hand from those runs' decks, both samples came up with every test output low and VOUT
+of 1.1952 and 1.2014 V. The held point costs more where Newton fails: ss_cold sample 14 took 56 s
+against 4 s for ss_hot sample 5.
+
+The spread itself was over the row on ss_hot before: mean + 3 sigma of 1.2363 V over 30 samples
+at 10 mA, with sigma 10.7 mV. Most of it came from the two fold current sources: in ``signoff sim
+--schematic`` of vout at ss_hot and 10 mA with 30 samples, sigma was 10.7 mV with the 16/1
+sources, 9.3 mV with the input pair doubled, and 7.4 mV with the sources at 32/2 and the pair as
+it was. The sources are now 32/2. On the drawn core, whose fingers are each a device of their own
+with its own mismatch, the run of commit 8566f82 gave sigma of 5.2 to 5.3 mV at every corner and
+mean + 3 sigma of at most 1.2190 V.
