@@ -211,25 +211,11 @@ write {name}.raw
 
 def solved_nodesets(folder, raw_name, nodeset_name):
     """.nodeset lines for every node of a solved operating point."""
-    with open(os.path.join(folder, raw_name)) as handle:
-        lines = handle.read().splitlines()
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
-        start = lines.index("Variables:") + 1
-        values_at = next(index for index, line in enumerate(lines) if line.startswith("Values:"))
-    except (StopIteration, ValueError):
-        raise BenchError(f"{raw_name}: not an ascii raw file") from None
-    names = [lines[start + index].split()[1] for index in range(count)]
-    kinds = [lines[start + index].split()[2] for index in range(count)]
-    numbers = " ".join(lines[values_at + 1:]).split()
-    values = [float(value) for value in numbers[1:1 + count]]
-    if len(values) != count:
-        raise BenchError(f"{raw_name}: {len(values)} values for {count} variables")
-    cards = [f".nodeset {name}={value:.6g}" for name, kind, value in zip(names, kinds, values)
-             if kind == "voltage" and name.startswith("v(") and not name.startswith("v(m.")
-             and "body)" not in name]
-    if not cards:
-        raise BenchError(f"{raw_name}: no node voltages")
+        nodes = spice.node_voltages(os.path.join(folder, raw_name))
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    cards = [f".nodeset {name}={value:.6g}" for name, value in nodes.items()]
     with open(os.path.join(folder, nodeset_name), "w") as handle:
         handle.write("\n".join(cards) + "\n")
     return os.path.join(folder, nodeset_name)

@@ -11,18 +11,8 @@ array unset spine
 array unset at
 set drops {}
 
-proc via3 {x y} {
-    rect m3 [- $x 0.28] [- $y 0.28] [+ $x 0.28] [+ $y 0.28]
-    rect m4 [- $x 0.28] [- $y 0.28] [+ $x 0.28] [+ $y 0.28]
-    rect via3 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
-}
-
 # Every terminal drops in metal3 to its net's metal2 track in the channel under its row, and
 # every track runs right to a metal3 spine of its net beside the devices.
-proc drop {row name x y} {
-    global drops
-    lappend drops [list $row $name $x $y]
-}
 
 # device with its source, drain and gate nets
 # Short devices of one or two fingers bring source and drain out sideways in metal1, because a
@@ -61,16 +51,6 @@ proc part {row name type x y w l nf s d g} {
     via1 $xg $yg
     via2 $xg $yg
     drop $row $g $xg $yg
-}
-
-# source tied to the body through the ring bottom
-proc bodytie {name} {
-    global dev
-    lassign $dev($name) type x y w l nf
-    set xs [stripe $name 0]
-    set yr [expr {$y - [halfheight $name] + 0.085}]
-    via1 $xs $yr
-    via2 $xs $yr
 }
 
 # devices of a row left to right from x0, gap apart; a dash for nets draws a dummy
@@ -132,37 +112,7 @@ set track(R) [list [- $yr 1.6] {VIN rcp}]
 # row B: switches, inverters and the bias resistor
 #----------------------------------------------------------------
 set yb 19.8
-set x 2.0
-foreach {name type w s d g} {
-    XIE1 nfet_01v8 0.5 VSS enb EN
-    XIS1 nfet_01v8 0.5 VSS seb SINK_EN
-    XMNBOFF nfet_01v8 1 VSS NB enb
-    XMPC nfet_01v8 2 pbn PB EN
-    XMSC nfet_01v8 2 sbn sbp SINK_EN
-    XMSG nfet_01v8 1 VSS NS seb
-} {
-    part B $name $type $x $yb $w 0.15 1 $s $d $g
-    set x [+ $x 5.0]
-}
-set xr [+ $x 1.0]
-load ${top}_rib -silent
-box values 0 0 0 0
-sky130::sky130_fd_pr__res_high_po_0p69_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] {w 1 l 2 wmax 1}]
-load $top -silent
-box values [f $xr]um [f $yb]um [f $xr]um [f $yb]um
-getcell ${top}_rib child 0 0
-via1 $xr [+ $yb 2.0]
-via2 $xr [+ $yb 2.0]
-drop B IBIAS $xr [+ $yb 2.0]
-via1 $xr [- $yb 2.0]
-hwire m2 $xr [+ $xr 1.8] [- $yb 2.0]
-via2 [+ $xr 1.8] [- $yb 2.0]
-drop B NB [+ $xr 1.8] [- $yb 2.0]
-part B XMVEG nfet_01v8 [+ $xr 5.0] $yb 1 0.5 1 VSS VE MEAS
-
-# MEAS and VE take the two top tracks and the channel starts 1.6 um higher, because tracks added
-# at its foot would run into row A's gate vias
-set track(B) [list [- $yb 3.13] {MEAS VE VSS enb EN seb SINK_EN NB pbn PB sbn sbp NS IBIAS}]
+switch_row $yb
 
 #----------------------------------------------------------------
 # row C: PMOS bias, pull-up, the sink's copy and the switches
@@ -233,78 +183,21 @@ rect nwell [- $xf0 1.0] [- $yq 6.3] [+ $xf 1.0] [+ $yq 6.3]
 #----------------------------------------------------------------
 set xspine [expr {ceil([+ $xrc 68.0]) + 1.0}]
 set order {VSS VIN EN enb SINK_EN seb IBIAS NB pbn PB tail VREF1 VFB f1 f2 vcp rcp d1 VE VP sbn sbp NS VOUT MEAS pus}
-set i 0
-foreach n $order {
-    set spine($n) [expr {$xspine + $i * 1.0}]
-    set span($n) {}
-    incr i
-}
+spines $xspine $order
 
 # tracks and drops
-foreach row {A R B C Q D1} {
-    lassign $track($row) y0 nets
-    set k 0
-    foreach n $nets {
-        set ty($row,$n) [expr {$y0 - $k * 0.8}]
-        set tx($row,$n) $spine($n)
-        incr k
-    }
-}
-foreach d $drops {
-    lassign $d row n x y
-    vwire m3 $x $y $ty($row,$n) 0.3
-    via2 $x $ty($row,$n)
-    set tx($row,$n) [expr {min($tx($row,$n), $x)}]
-}
-foreach d $drops {
-    lassign $d row n x y
-    lappend at($row,$n) $x
-}
-foreach key [array names at] {
-    set xs [lsort -real $at($key)]
-    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-        if {$b - $a < 1.0} { hwire m3 $a $b $ty($key) 0.38 }
-    }
-}
-foreach key [array names ty] {
-    lassign [split $key ,] row n
-    if {$tx($key) == $spine($n)} { continue }
-    hwire m2 $tx($key) $spine($n) $ty($key) 0.3
-    via2 $spine($n) $ty($key)
-    lappend span($n) $ty($key)
-}
+route {A R B C Q D1}
 
 #----------------------------------------------------------------
 # CE and Cc arrays
 #----------------------------------------------------------------
-foreach {cell w} {mim30 30 mim22 22.5} {
-    load ${top}_$cell -silent
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
-    load $top -silent
-}
+capacitor_cells
 set xm [+ $spine(pus) 4.0]
 set cx0 [+ $xm 20.0]
 set cy0 0.0
-for {set i 0} {$i < 9} {incr i} {
-    set cx [expr {$cx0 + ($i % 4) * 34.0}]
-    set cy [expr {$cy0 + ($i / 4) * 32.0}]
-    box values [f $cx]um [f $cy]um [f $cx]um [f $cy]um
-    getcell ${top}_mim30 child 0 0
-}
+ce_units $cx0 $cy0
 
-# top plates, VE, joined above the array; bottom plates, VSS, below it
-set ytop [expr {$cy0 + 2 * 32.0 + 17.0}]
-set ybot [expr {$cy0 - 17.5}]
-for {set c 0} {$c < 4} {incr c} {
-    set cx [expr {$cx0 + $c * 34.0}]
-    set rows [expr {$c < 1 ? 3 : 2}]
-    set yhi [expr {$cy0 + ($rows - 1) * 32.0}]
-    rect m4 [- $cx 1.73] $cy0 [+ $cx 0.27] $ytop
-    rect m4 [+ $cx 15.43] $ybot [+ $cx 15.91] $yhi
-}
-rect m4 [- $cx0 1.73] [- $ytop 1.0] [expr {$cx0 + 3 * 34.0 + 0.27}] $ytop
-rect m4 [- $cx0 1.73] [- $ybot 1.0] [expr {$cx0 + 3 * 34.0 + 15.91}] $ybot
+lassign [ce_plates $cx0 $cy0] ytop ybot
 
 # Cc sits so that its VP and VOUT lines, like VE's at row C, cross the spines at heights that
 # no track uses.
@@ -321,14 +214,6 @@ rect m4 [+ $ccx 11.68] [- $ccy 12.0] [+ $ccx 12.16] $ccy2
 rect m4 [+ $ccx 11.68] [- $ccy 12.0] [+ $ccx 20.0] [- $ccy 11.0]
 
 # plates to the spines through metal2 lines
-proc down {n xm ym} {
-    global spine span
-    via3 $xm $ym
-    via2 $xm $ym
-    hwire m2 $spine($n) $xm $ym 0.3
-    via2 $spine($n) $ym
-    lappend span($n) $ym
-}
 rect m4 $xm [- $ybot 1.0] [- $cx0 1.73] $ybot
 down VSS [+ $xm 0.3] [- $ybot 0.5]
 set yve $yc

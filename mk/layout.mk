@@ -18,6 +18,7 @@ layout: layout-draw all
 
 layout-png: layout-draw
 	klayout -zz -r layout/png.py -rd gds=$(LAYOUT_BUILD)/ldo_pa.gds -rd png=doc/core_layout.png
+	klayout -zz -r layout/png.py -rd gds=$(LAYOUT_BUILD)/lowdrop_ea.gds -rd png=doc/lowdrop_ea_layout.png
 
 # wiring capacitance of the kit's flip-flop from Magic's extraction of its layout, beside the
 # estimates that the controller's netlist and the clocked benches use

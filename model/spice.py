@@ -132,3 +132,30 @@ def run(name, text, folder, timeout=600):
     except SimulationError as error:
         raise SimulationError(f"{name}: {error} (in {log})") from None
     return output
+
+
+def node_voltages(path):
+    """{'v(node)': volts} of the node voltages at the first point of an ascii raw file, the
+    devices' inner nodes and the body nodes left out."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    name = os.path.basename(path)
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        start = lines.index("Variables:") + 1
+        values_at = next(index for index, line in enumerate(lines) if line.startswith("Values:"))
+    except (StopIteration, ValueError):
+        raise SimulationError(f"{name}: not an ascii raw file") from None
+    fields = [lines[start + index].split() for index in range(count)]
+    numbers = " ".join(lines[values_at + 1:]).split()
+    values = [float(value) for value in numbers[1:1 + count]]
+    if len(values) != count:
+        raise SimulationError(f"{name}: {len(values)} values for {count} variables")
+    nodes = {}
+    for (_, vector, kind), value in zip(fields, values):
+        if kind == "voltage" and vector.startswith("v(") and not vector.startswith("v(m.") \
+                and "body)" not in vector:
+            nodes[vector] = value
+    if not nodes:
+        raise SimulationError(f"{name}: no node voltages")
+    return nodes

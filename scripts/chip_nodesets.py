@@ -15,6 +15,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import spice  # noqa: E402
+
 KIT_FILES = [
     "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
     "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
@@ -69,27 +72,10 @@ def solve_deck(deck_path, cells, kit, vdd, raw_name, out):
 
 def read_raw(path):
     """{node: volts} of the node voltages in an ascii raw file of one operating point."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
-        start = lines.index("Variables:") + 1
-        values_at = next(index for index, line in enumerate(lines) if line.startswith("Values:"))
-    except (StopIteration, ValueError):
-        raise NodesetError(f"{path}: not an ascii raw file") from None
-    fields = [lines[start + index].split() for index in range(count)]
-    numbers = " ".join(lines[values_at + 1:]).split()
-    values = [float(value) for value in numbers[1:1 + count]]
-    if len(values) != count:
-        raise NodesetError(f"{path}: {len(values)} values for {count} variables")
-    nodes = {}
-    for (_, name, kind), value in zip(fields, values):
-        if kind == "voltage" and name.startswith("v(") and not name.startswith("v(m.") \
-                and "body)" not in name:
-            nodes[name[2:-1]] = value
-    if not nodes:
-        raise NodesetError(f"{path}: no node voltages")
-    return nodes
+        return {name[2:-1]: value for name, value in spice.node_voltages(path).items()}
+    except spice.SimulationError as error:
+        raise NodesetError(str(error)) from None
 
 
 def kept(node):

@@ -112,6 +112,8 @@ first version's.
 
 ![Layout of ldo_pa](doc/core_layout.png)
 
+![Layout of lowdrop_ea: the device rows and channels left, CE's nine units and Cc right](doc/lowdrop_ea_layout.png)
+
 ## Pins
 
 | Pin | Bench drive or load | Function |
@@ -330,7 +332,7 @@ python3 -m pip install pytest matplotlib
 |---|---|
 | `make` | Synthesises the controller and writes its SPICE netlist, its reset, test-mode and channel states, the TCLK and TDI sources of the test-mode benches, and draws the core into `build/layout/` |
 | `make layout` | Draws the core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows) and reruns vout, psr and loop at tt on the extracted core |
-| `make layout-png` | Writes `doc/core_layout.png` |
+| `make layout-png` | Writes `doc/core_layout.png` and `doc/lowdrop_ea_layout.png` |
 | `make ldo-tt` | Runs the whole regulator at typical and prints VOUT, PSR, phase margin and droop |
 | `make model CORNER=ss_hot` | Fits the model at a corner and prints it beside the transistors, with its PSR and noise curves in `build/model/` |
 | `make model-plots` | Writes the model's ss_hot curves into `doc/` |
