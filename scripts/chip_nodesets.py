@@ -29,6 +29,9 @@ KIT_FILES = [
 ILOAD = "1m"
 CLOAD = "100p"
 VOUT = 1.2
+# the controller's test outputs, all low in its reset state
+CTRL_HIGH = ("let ctrl_high = abs(v(xchip.sel0)) + abs(v(xchip.sel1)) + abs(v(xchip.sel2)) + "
+             "abs(v(xchip.sel3)) + abs(v(xchip.sink_on)) + abs(v(xchip.sink_en))")
 # the simulator settings of every bench run
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -44,8 +47,9 @@ class NodesetError(Exception):
 
 def solve_deck(deck_path, cells, kit, vdd, raw_name, out):
     """The vout deck at tt and vdd, its includes made absolute and the nodesets being written left
-    out, its control block replaced by a transient operating point, so that the deck's .ic lines
-    hold, written to raw_name."""
+    out, its control block replaced by an operating point written to raw_name. A point with a
+    test output high is solved again through a transient operating point, in which the deck's
+    .ic lines hold the controller in its reset state."""
     with open(deck_path) as handle:
         text = handle.read()
     folder = os.path.dirname(os.path.abspath(deck_path))
@@ -65,8 +69,10 @@ def solve_deck(deck_path, cells, kit, vdd, raw_name, out):
                for name in KIT_FILES]
     header += [".temp 27", f".param vdd={vdd}", f".param iload={ILOAD}", f".param cload={CLOAD}"]
     header += [f".include {os.path.abspath(cell)}" for cell in cells]
-    control = [".control", "set num_threads=1", "stop after 1", "tran 1n 1n", "set filetype=ascii",
-               f"write {raw_name}", ".endc", ".end"]
+    control = [".control", "set num_threads=1", "op", CTRL_HIGH, "if ctrl_high > 0.2",
+               "  stop after 1", "  tran 1n 1n", "  " + CTRL_HIGH, "end",
+               'echo "ctrl_high_v = $&ctrl_high"', "set filetype=ascii", f"write {raw_name}",
+               ".endc", ".end"]
     return "\n".join(header + body + control) + "\n"
 
 
@@ -127,6 +133,9 @@ def main(argv):
         if result.returncode != 0 or re.search(r"^(error|fatal)", result.stdout + result.stderr,
                                                re.I | re.M):
             raise NodesetError(f"{name}: ngspice failed, see {work}/{name}.log")
+        high = re.search(r"^ctrl_high_v = (\S+)", result.stdout, re.M)
+        if not high or float(high.group(1)) > 0.2:
+            raise NodesetError(f"{name}: the controller is not in its reset state, see {work}/{name}.log")
         solution = read_raw(os.path.join(work, name + ".raw"))
         if abs(solution.get("vout", 0.0) - VOUT) > 0.03 * VOUT:
             raise NodesetError(f"{name}: VOUT is {solution.get('vout')} V, not a regulating point")
