@@ -657,17 +657,21 @@ noopiter (clean clone of commit 79a4e0a), and ss_cold at 10 mA sample 14 startin
 nodesets without noopiter (clean clone of commit 8566f82). In both, gmin stepping solved the
 flip-flops too, and nothing in it keeps them in their reset state.
 
-Fix: the version's vout bench holds every flip-flop in its reset state by .ic lines at the deck's
-supply (``build/ctrl/ldo_ctrl_reset_held.ic``, which ``make`` writes from the reset nodesets)
-through a transient operating point that stops after its first step, as the trim search does.
-Rerun by hand from those runs' decks, both samples came up with every test output low and VOUT
-of 1.1952 and 1.2014 V. The held point costs more where Newton fails: ss_cold sample 14 took 56 s
-against 4 s for ss_hot sample 5.
+Fix: when the first point has a test output high, the version's vout bench solves it again
+with every flip-flop held in its reset state by .ic lines at the deck's supply
+(``build/ctrl/ldo_ctrl_reset_held.ic``, which ``make`` writes from the reset nodesets), through a
+transient operating point that stops after its first step, as the trim search does. Holding
+every point that way cost too much: gmin stepping through a transient operating point took
+about 25 ms an iteration against 6 ms in a plain one, and in a CI run of commit 7b0f505, which
+held every point, 52 of the first 98 runs went through gmin stepping that way, at about four
+minutes each with the cores shared, so we stopped that run. In the CI run of commit a688546 four of the 240 samples were solved again held (ss_cold at
+10 mA sample 14, and tt at 0.1 mA samples 10, 13 and 15), each then with every test output low,
+and every one of the 248 runs gave a value.
 
 The spread itself was over the row on ss_hot before: mean + 3 sigma of 1.2363 V over 30 samples
 at 10 mA, with sigma 10.7 mV. Most of it came from the two fold current sources: in ``signoff sim
 --schematic`` of vout at ss_hot and 10 mA with 30 samples, sigma was 10.7 mV with the 16/1
 sources, 9.3 mV with the input pair doubled, and 7.4 mV with the sources at 32/2 and the pair as
 it was. The sources are now 32/2. On the drawn core, whose fingers are each a device of their own
-with its own mismatch, the run of commit 8566f82 gave sigma of 5.2 to 5.3 mV at every corner and
-mean + 3 sigma of at most 1.2190 V.
+with its own mismatch, the CI run of commit a688546 gave sigma of 5.2 to 5.4 mV at every corner
+and mean + 3 sigma of at most 1.2190 V.

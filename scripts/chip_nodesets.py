@@ -29,9 +29,11 @@ KIT_FILES = [
 ILOAD = "1m"
 CLOAD = "100p"
 VOUT = 1.2
-# the controller's test outputs, all low in its reset state
+# the controller's test and trim outputs, all low in its reset state
 CTRL_HIGH = ("let ctrl_high = abs(v(xchip.sel0)) + abs(v(xchip.sel1)) + abs(v(xchip.sel2)) + "
-             "abs(v(xchip.sel3)) + abs(v(xchip.sink_on)) + abs(v(xchip.sink_en))")
+             "abs(v(xchip.sel3)) + abs(v(xchip.sink_on)) + abs(v(xchip.sink_en)) + "
+             "abs(v(xchip.trim0)) + abs(v(xchip.trim1)) + abs(v(xchip.trim2)) + abs(v(xchip.trim3)) + "
+             "abs(v(xchip.trim_meas))")
 # the simulator settings of every bench run
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
