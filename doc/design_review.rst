@@ -362,9 +362,10 @@ first whole run of the trim's final circuit, core extracted, which passed.
      - A trim row judged after the pin-level procedure needs about 100 us of whole-chip transient,
        twice a corner.
      - CI time
-     - The rows are judged on operating points, 32 a run, with the controller's flip-flops held
-       by ``.ic`` lines through a transient's bias point, so that gmin stepping keeps the code
-       when Newton fails, then AC at the code found. One trim frame joins the system bench, and
+     - The rows are judged on operating points, with the controller's flip-flops held by ``.ic``
+       lines through a transient's bias point, so that gmin stepping keeps the code when Newton
+       fails, then AC at the code found. The search walks from code 0 until both readings have
+       changed sign, about 14 points a run in place of 32. One trim frame joins the system bench, and
        the pin-level procedure runs in ``make tester``, with TCLK stopped while the filter
        settles.
      - Not met. The CI run of commit a540e1b passed but took 69 minutes on 8 cores (``make
@@ -372,7 +373,11 @@ first whole run of the trim's final circuit, core extracted, which passed.
        stepping. With their start mended, the CI run of commit bc923ce took 57 minutes (3390 s;
        spec check 2639 s, faults 728 s), still over the 45 minutes allowed for both versions: its
        eight trim_search runs took 116 CPU-minutes, up to 17.6 minutes each, and the system
-       bench's longer transient 84. Listed in ``signoff/pending`` as ci-time.
+       bench's longer transient 84. With both versions' configurations side by side, the CI
+       run of commit a688546 passed in 71 minutes (``make test`` 4238 s; ``signoff/ldo.toml``
+       4193 s, ``signoff/lowdrop.toml`` 3127 s), after the trim search's walk, the version's
+       system bench from its regulating point and its sink row from that bench (design failure
+       note on both versions side by side). Listed in ``signoff/pending`` as ci-time.
 
 The 0.1 V dropout version: budget at 1.3 V
 ------------------------------------------
@@ -484,10 +489,10 @@ The 0.1 V dropout version as built
 The version is a chip of its own, ``lowdrop_chip``, with the first version's mux, sink and
 controller and a cell of its own for every block that had to change at 1.3 V. Its rows are in
 ``signoff/lowdrop.toml``: the specification's binding rows with the same limits, at tt, ss_cold
-and ss_hot at 1.3 V and ff_hot at 1.95 V. Figures below are from ``signoff run
-signoff/lowdrop.toml`` on a clean clone of commit 79a4e0a ("the version's run"), on the
-schematics of its cells; no cell of the version is drawn (``signoff/pending``,
-lowdrop-core-layout).
+and ss_hot at 1.3 V and ff_hot at 1.95 V. Its three changed amplifier cells are drawn, each with
+its DRC, LVS and a block row in ``signoff/core.toml``, and every row is judged with them
+extracted. Figures below are from ``signoff run signoff/lowdrop.toml`` on a clean clone of
+commit 2aa6601 ("the version's run"), which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -510,24 +515,23 @@ lowdrop-core-layout).
        resistor, an nfet common-source stage of 32/4. ``lowdrop_pa``: a native pair with lvt
        PMOS diodes. ``lowdrop_softstart`` and ``lowdrop_trim``: lvt current sources.
        ``lowdrop_por``: trip under 1.3 V.
-     - The version's run: PSR at 100 kHz 25.88 dB at ss_hot, 30.94 at tt, 37.72 at ss_cold and
-       37.76 at ff_hot (row psr_100k, at least 24 dB; the stretch row's 30 dB is missed at
-       ss_hot); PSR at 1 kHz 56.39 to 75.17 dB; phase margin 49.39 to 76.3 deg and gain
-       margin 15.79 to 36.61 dB over 0.1 to 10 mA and 20 to 100 pF, crossover 0.69 to 2.91 MHz;
-       undershoot 18.73 to 33.08 mV and settling 0.22 to 0.43 us; iq 216.93 uA and noise
-       43.44 uVrms at tt; start-up from EN 8.08 to 13.22 us, and a peak of at most 1.2176 V
-       after EN and after 1 and 10 us VIN ramps; sink 4.39 to 5.91 mA; the power-on reset's rising trip 0.93 to
-       1.20 V. The least saturation margin at 10 mA is 46.8 mV (table below, row
-       op_saturation). The fault pass_half_width (the pass device at 2400/0.5) failed
-       psr_100k, as it must. Not met: vout_3sigma, whose mean + 3 sigma over the other 239
-       mismatch runs' logs is 1.2363 V on ss_hot against 1.236 V, and which the run could not
-       judge, one operating point at tt having come up with the controller's SEL0 set
-       (``signoff/pending``).
+     - The version's run: PSR at 100 kHz 25.15 dB at ss_hot, 29.88 at tt, 34.74 at ss_cold and
+       36.78 at ff_hot (row psr_100k, at least 24 dB; the stretch row's 30 dB is missed at ss_hot
+       and tt); PSR at 1 kHz 57.70 to 76.66 dB; phase margin 50.32 to 76.22 deg and gain margin
+       15.93 to 36.51 dB over 0.1 to 10 mA and 20 to 100 pF; undershoot 20.14 to 35.70 mV and
+       settling 0.24 to 0.49 us; iq 214.99 uA and noise 38.94 uVrms at tt; start-up from EN 8.11
+       to 13.08 us, and a peak of at most 1.2127 V after EN and after 1 and 10 us VIN ramps; sink
+       4.33 to 5.90 mA; VOUT mean +/- 3 sigma over 30 mismatch samples 1.1860 to 1.2190 V; the
+       power-on reset's rising trip 0.93 to 1.20 V. The least saturation margin at 10 mA is
+       47.1 mV (table below, row op_saturation). The fault pass_half_width (the pass device at
+       2400/0.5) failed psr_100k, as it must. Block rows on the drawn cells (``signoff/core.toml``
+       in the CI run of commit a688546): lowdrop_ea gain 90.1 to 96.1 dB, lowdrop_pa gm 66.8 to
+       95.4 uS and lowdrop_buf bandwidth 32.5 to 50.8 MHz.
 
 Operating point at 10 mA, from the version's op bench in ``signoff run signoff/lowdrop.toml`` on
-a clean clone of commit 8566f82, core extracted (VIN 1.3 V, ff_hot 1.95 V). The margin is VDS
-less VDSAT, in mV, of each device meant to be saturated; the bench prints all 22, and the table
-gives the least of each block.
+clean clones of commits 8566f82 and 2aa6601 (the same figures), core extracted (VIN 1.3 V, ff_hot
+1.95 V). The margin is VDS less VDSAT, in mV, of each device meant to be saturated; the bench
+prints all 22, and the table gives the least of each block.
 
 .. list-table::
    :header-rows: 1

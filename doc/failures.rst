@@ -675,3 +675,21 @@ sources, 9.3 mV with the input pair doubled, and 7.4 mV with the sources at 32/2
 it was. The sources are now 32/2. On the drawn core, whose fingers are each a device of their own
 with its own mismatch, the CI run of commit a688546 gave sigma of 5.2 to 5.4 mV at every corner
 and mean + 3 sigma of at most 1.2190 V.
+
+The second version's AC benches on ss_hot ran with the trim register at half VIN
+---------------------------------------------------------------------------------
+
+In the CI run of commit a688546 the version's PSR at 100 kHz on ss_hot read 26.68 dB, against
+25.15 dB in the run of commit 8566f82 on the same cells. Rerun by hand from both runs' decks with
+the controller's outputs printed, the CI run's operating point had all four trim outputs at
+0.689 V, half of VIN, and the other the trim register at code 0; its loop run on ss_hot had the
+same. Gmin stepping, which noopiter starts at once, had solved the trim flip-flops to a point
+between their states, and the bench's check took only the test outputs, so the row passed on the
+wrong point. The first version's PSR and loop runs on ss_hot in that CI run had the trim outputs
+at 0.
+
+Fix: the version's PSR, loop and noise benches start Newton from the chip's nodesets (for the
+loop bench, those of the chip with its feedback wire opened, which ``make`` solves from the loop
+deck), without noopiter, and their check takes the trim outputs as well as the test outputs, so
+that a point like this one gives no value in place of a wrong one. The vout bench's check still
+takes the test outputs only: VOUT on ss_hot read the same to 0.1 mV on both points.
