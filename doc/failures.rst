@@ -595,9 +595,9 @@ ss_cold with VREF2 planted 17 mV low among them, had not finished after their 30
 (they took up to 17.6 minutes in the CI run of commit bc923ce), so ``trim_null`` gave no value
 and CI failed after 68 minutes.
 
-Fix, for now: the version's configuration runs by ``make lowdrop-signoff`` and not in CI, and
-this stays in ``signoff/pending`` (lowdrop-ci) with the CI time itself (ci-time). No time-out
-was raised.
+Fix, for a time: the version's configuration ran by ``make lowdrop-signoff`` and not in CI. It
+is back in CI since the changes of the next note, and the CI run of commit a688546 passed with
+both versions side by side, in 71 minutes (``signoff/pending``, ci-time). No time-out was raised.
 
 Both versions side by side over 45 minutes
 ------------------------------------------
