@@ -44,8 +44,8 @@ kit:
 	@test -f $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice || \
 	  { echo "error: sky130_fd_sc_hd not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 
-# the 0.1 V dropout version's operating point at tt, where its vout and system benches start,
-# and the controller's reset state as held .ic lines at the deck's supply
+# the 0.1 V dropout version's operating point at tt, where Newton starts in its system, PSR, loop
+# and noise benches, and the controller's reset state as held .ic lines at the deck's supply
 LOWDROP_CELLS := $(foreach cell,lowdrop_ea lowdrop_pa lowdrop_buf lowdrop_pass ldo_mux ldo_sink lowdrop_por lowdrop_softstart lowdrop_trim,cells/$(cell).spice)
 NODESETS := build/nodesets/lowdrop_chip.nodeset build/nodesets/lowdrop_chip_open.nodeset $(CTRL_BUILD)/ldo_ctrl_reset_held.ic
 

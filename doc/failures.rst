@@ -643,7 +643,9 @@ The chip's nodesets did not pay in the vout, psr and loop benches. Newton from t
 reading and expanding the netlist, and on ss_cold Newton fails from the tt point and gmin stepping
 follows after 100 iterations: the version's vout bench took 41 core-minutes in place of 47 (its
 ``signoff run`` on a clean clone of commit 8566f82), and the first version's loop runs on ss_cold took
-32 to 36 s against 14 to 16 s. Those benches keep noopiter. ngspice also stops on a syntax error
+32 to 36 s against 14 to 16 s. The first version's benches and the version's vout bench keep
+noopiter; the version's PSR, loop and noise benches took the nodesets later, to mend a wrong
+operating point (note on the second version's AC benches). ngspice also stops on a syntax error
 for a nodeset whose value is an expression on a node that is missing, where it ignores a plain
 number, so the generator leaves out the body nodes of the kit's resistors, which extraction names
 otherwise; the drawn cells' nets carry the schematic's names.

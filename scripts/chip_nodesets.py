@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Nodesets for every node of a chip at its regulating point, each a straight line in the supply.
 
-The chip's vout deck is solved on the schematics at tt at two supplies, and each node's two
+A whole-chip deck (vout, or loop for the chip with its feedback wire opened) is solved on the
+schematics at tt at two supplies, and each node's two
 voltages give .nodeset v(node)={a + b*vdd}, so that Newton starts near the solution at any
 corner's supply. Extraction keeps the drawn cells' net names, so the lines fit the extracted core
 too, less the nodes inside the kit's devices. Written into build/ by make, from the decks and
@@ -48,7 +49,7 @@ class NodesetError(Exception):
 
 
 def solve_deck(deck_path, cells, kit, vdd, raw_name, out):
-    """The vout deck at tt and vdd, its includes made absolute and the nodesets being written left
+    """The deck at tt and vdd, its includes made absolute and the nodesets being written left
     out, its control block replaced by an operating point written to raw_name. A point with a
     test output high is solved again through a transient operating point, in which the deck's
     .ic lines hold the controller in its reset state."""
