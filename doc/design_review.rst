@@ -266,8 +266,8 @@ otherwise (commits 7b99c78 and dd47871 hold the same circuit and benches).
      - Start-up overshoot
      - Both input pairs see their references through followers whose gates ride a ramp, so VFB
        tracks the reference and VE stays at balance. The ramp's release needs EN and the reset's
-       level (VIN_OK from ``ldo_por``), so on a VIN ramp the references stay at ground until VIN
-       has passed 1.24 to 1.48 V. A MIM unit on each reference holds it at ground until then.
+       level (VIN_OK from ``ldo_por``), so on a slow VIN ramp the references stay at ground until
+       VIN has passed 1.24 to 1.48 V. A MIM unit on each reference holds it at ground until then.
      - Rows startup_overshoot (DR14) and the fault soft_start_bypassed. Slower VIN ramps with
        EN tied to VIN, outside the row, in a scratch copy of this tree with a 130 us transient:
        30 and 100 us ramps at tt, ss_cold and ff_hot, 0.1 and 10 mA, 100 pF, peak 1.2088 to
@@ -649,11 +649,17 @@ temperature ends. Runs were of the cell alone on the schematic, with 1 kOhm from
        res_xhigh_po pull-up of the same value: hysteresis 41 to 56 mV, release 8 to 19 us after
        the trip on a 1 ms ramp. The res_high_po chain that replaced it, because res_xhigh_po
        loses its temperature coefficient in ngspice, was run only in ``por_block`` (P1).
+   * - P4
+     - A 1 us ramp from 0 V (ss_hot, ss and tt at 85 C, 1.95 V) leaves VIN_OK high far under
+       its trip, so the trim register can stay uncleared.
+     - Documentation, no row missed
+     - Datasheet, Known limitations
+     - Failing
 
-Held in the review: one clean release on every ramp from 1 us to 10 ms at the four corners,
-reset held through a 2 ms stall at 1.2 V, no false reset on a 1.6 to 1.95 V step with edges down
-to 10 ns, and about 1 uA drawn from VIN. The reset was not run with mismatch or with the
-controller on transistors during a dip.
+Held in the review: one clean release on every ramp from 1 us to 10 ms at the four corners, of
+RST_N only (not of VIN_OK, P4), reset held through a 2 ms stall at 1.2 V, no false reset on a 1.6
+to 1.95 V step with edges down to 10 ns, and about 1 uA drawn from VIN. The reset was not run
+with mismatch or with the controller on transistors during a dip.
 
 Crossings
 ---------

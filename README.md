@@ -35,7 +35,7 @@ with a time constant of 12.3 to 19.6 us (`signoff sim` of trim_block at the four
 schematic of the final cell). The filter's capacitor returns to REF2, so the pair follows the
 reference itself at once, through the soft start and supply steps, and only the offset is slowed.
 The code is loaded through TCLK and TDI in a frame of its own and is cleared only by the power-on
-reset's level, so an SoC loads it once after power-up and keeps it while it toggles EN. Code 0, the
+reset's level. An SoC loads it after every power-up and keeps it while it toggles EN. Code 0, the
 reset value, is no offset. The production procedure finds the code from VOUT in normal mode and in
 a measuring mode that grounds VE and opens the VP pull-up, so that the parallel amplifier alone
 sets VFB.
@@ -69,7 +69,7 @@ amplifier, where it grounds VE and opens the VP pull-up.
 | `ldo_sink` | `cells/ldo_sink.spice` | 5 mA nfet_01v8 mirror on NS, switched in the source path through an RC, and a 1:500 replica into a 40 kOhm res_high_po |
 | `ldo_softstart` | `cells/ldo_softstart.spice` | Soft start: a ramp from the PB bias line onto one MIM unit, released by EN and the reset's level, and two lvt nfet followers from the VREF1 and VREF2 pins to the references REF1 and REF2 that the input pairs see |
 | `ldo_trim` | `cells/ldo_trim.spice` | VREF2 trim: a 15-unit res_high_po string on REF2 between a 1.7 uA source and a matched sink, switched on once the soft start's ramp is near VIN, a four-level tree of nfet switches, and a 2.1 MOhm, 7.6 pF filter to the parallel amplifier's input REFT |
-| `ldo_por` | `cells/ldo_por.spice` | Power-on reset: level detector, brownout path, delay timer and Schmitt trigger, joined with EN into the controller's reset RST_N; its level (VIN_OK) also releases the soft start and clears the trim register |
+| `ldo_por` | `cells/ldo_por.spice` | Power-on reset: level detector, brownout path, delay timer and Schmitt trigger, joined with EN into the controller's reset RST_N; its level (VIN_OK) also releases the soft start and clears the trim register (not on a 1 us VIN ramp from 0 V at ss_hot; see the datasheet's Known limitations) |
 | `ldo_ctrl` | `rtl/ldo_ctrl.sv` | Test controller, synthesised to sky130_fd_sc_hd by `synth/ldo_ctrl.tcl` |
 
 `cells/ldo_top.spice` joins the eight blocks and the reset. It brings out the divider's tap (VFBD)

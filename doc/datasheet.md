@@ -10,7 +10,7 @@ error amplifier adds gain below a few hundred kHz for accuracy and low-frequency
 A small test controller on the same supply selects one of four inner nodes onto the ATEST pin and
 clocks a 5 mA on-chip load step, so that a tester can read droop and the sink current through the
 pins alone. It also holds a 4-bit trim of the parallel amplifier's reference, which production
-test finds from VOUT and an SoC loads once after power-up.
+test finds from VOUT and an SoC loads after every power-up.
 
 ## Pins
 
@@ -53,20 +53,23 @@ source should be the one the part was trimmed with, or of 10 kOhm or less.
 
 Pull EN high once VIN, the references and IBIAS are present, or tie EN to VIN. A soft start
 holds the references that both amplifiers see at ground until EN is high and VIN has passed the
-power-on reset's level (about 1.3 to 1.5 V), then ramps them to VREF1 and VREF2. VOUT starts to
-rise about 4 us after EN and is within 3 % of 1.2 V 7.4 us after EN at tt and 8.6 us at ss_hot,
-with a peak of 1.209 and 1.208 V (10 mA, 100 pF, `make datasheet-plots` on commit 636ca3c, core
-extracted). The row startup_overshoot holds the peak under 1.26 V after an EN edge and after 1
-and 10 us VIN ramps with EN tied to VIN, at every load, capacitance and corner (table below).
+power-on reset's level (about 1.3 to 1.5 V), then ramps them to VREF1 and VREF2. On VIN ramps of
+a few microseconds that level can rise well under 1.3 V, for a moment, or for good on a 1 us ramp
+at ss_hot (see Known limitations). VOUT starts to rise about 4 us after EN and is within 3 % of
+1.2 V 7.4 us after EN at tt and 8.6 us at ss_hot, with a peak of 1.209 and 1.208 V (10 mA,
+100 pF, `make datasheet-plots` on commit 636ca3c, core extracted). The row startup_overshoot
+holds the peak under 1.26 V after an EN edge and after 1 and 10 us VIN ramps with EN tied to
+VIN, at every load, capacitance and corner (table below).
 
 Keep TCLK and TDI low in normal use. The controller then stays out of test mode, and its reset is
 held by a power-on reset until VIN has passed about 1.3 to 1.5 V and by EN afterwards.
 
-Load the trim code found in production once after power-up, with EN high, in a trim frame with the
-measuring bit low (see Test mode). The code survives EN going low and is cleared to 0 (no offset)
-only when VIN falls under the power-on reset's level. The code reaches the amplifier through a
-filter of 12 to 20 us, so it can be loaded while the regulator runs. The row trim_load_vout holds
-VOUT within 3 % at 10 mA and 20 pF while the codes +7 and then -8 load.
+Load the trim code found in production after every power-up, with EN high, in a trim frame with
+the measuring bit low (see Test mode). The code survives EN going low and is cleared to 0 (no
+offset) only when VIN falls under the power-on reset's level, and not always on a fast first
+ramp (see Known limitations). The code reaches the amplifier through a filter of 12 to 20 us, so
+it can be loaded while the regulator runs. The row trim_load_vout holds VOUT within 3 % at
+10 mA and 20 pF while the codes +7 and then -8 load.
 
 ## Electrical characteristics
 
@@ -340,6 +343,10 @@ at 100 kHz is compared with the chip's own AC run (row model_psr).
   to 0.8 V, are caught at the four corners (signoff sim of por_block, schematic, on the reset of
   commit f378122). In the design review's runs a flip-flop of the controller kept its state
   through 10 us at 0 V, so a missed dip should leave test mode off in normal use.
+- On a VIN ramp from 0 V in 1 us, at ss_hot and at 85 C with 1.95 V on ss and tt, the power-on
+  reset's level rises while VIN is still far under its trip and stays high, too early for the
+  trim register's flip-flops to clear, so the register can keep the code it powered up with.
+  Load the code after every power-up.
 - The undershoot stretch row (40 mV) is not met at ss_hot (47.0 and 48.2 mV at 20 and 100 pF)
   and ff_hot (40.4 and 41.5 mV), nor at the crossings ff at 1.6 V and 85 C (42.8 mV) and ss at
   1.6 V and 85 C with low R and C (42.3 mV) (`signoff sim` of the droop bench and `make
