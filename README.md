@@ -354,10 +354,12 @@ CI runs `.ci/run`, which installs what the checks use and calls `make test`.
 The CI run of commit a688546, the first with both versions' configurations, passed on a clean
 clone with an empty HOME in 71 minutes on 8 cores (`make test` 4238 s): SIGNOFF PASS for
 `signoff/core.toml` (43 s), `signoff/ldo.toml` (4193 s, its spec check 3675 s and six faults
-517 s) and `signoff/lowdrop.toml` (3127 s), side by side. That is over the specification's
-30-minute aim and over the 45 minutes that the design review allows for both versions
-(`signoff/pending`, ci-time). The CI run of commit 57cc85f, with the first version alone, took
-42 minutes (`make test` 2525 s; `signoff/ldo.toml` 2512 s, its spec check 1844 s).
+517 s) and `signoff/lowdrop.toml` (3127 s), side by side. The CI run of commit
+2c4b943 passed the same way in 85 minutes (`make test` 5127 s; `signoff/core.toml` 40 s,
+`signoff/ldo.toml` 5075 s with its spec check 4177 s and six faults 897 s, `signoff/lowdrop.toml`
+3553 s). Both are over the specification's 30-minute aim and over the 45 minutes that the design
+review allows for both versions (`signoff/pending`, ci-time). The CI run of commit 57cc85f,
+with the first version alone, took 42 minutes (`make test` 2525 s; `signoff/ldo.toml` 2512 s, its spec check 1844 s).
 The CI run of commit bc923ce passed on a clean clone with an empty HOME in 57 minutes on 8 cores
 (`make test` 3390 s, as its log's last line says), over the specification's 30-minute aim and
 over the 45 minutes that the design review allows for both versions (B5); a block's simulations

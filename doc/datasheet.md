@@ -54,7 +54,7 @@ source should be the one the part was trimmed with, or of 10 kOhm or less.
 Pull EN high once VIN, the references and IBIAS are present, or tie EN to VIN. A soft start
 holds the references that both amplifiers see at ground until EN is high and VIN has passed the
 power-on reset's level (about 1.3 to 1.5 V), then ramps them to VREF1 and VREF2. On VIN ramps of
-a few microseconds that level can rise well under 1.3 V, for a moment, or for good on a 1 us ramp
+a few microseconds that level can rise well under that, for a moment, or for good on a 1 us ramp
 at ss_hot (see Known limitations). VOUT starts to rise about 4 us after EN and is within 3 % of
 1.2 V 7.4 us after EN at tt and 8.6 us at ss_hot, with a peak of 1.209 and 1.208 V (10 mA,
 100 pF, `make datasheet-plots` on commit 636ca3c, core extracted). The row startup_overshoot
