@@ -91,22 +91,21 @@ test: tools kit all pytest logic signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, which is printed when all are done.
+# One configuration at a time on all cores, each log printed as it ends; a failed one does not
+# stop the next (design failure note on both versions side by side)
 signoff:
 	@echo "== pending (signoff/pending): rows, cells and faults not met or not built yet"
 	@cat signoff/pending
 	@mkdir -p build/signoff-logs
-	@status=0; pids=""; \
+	@status=0; \
 	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( start=$$(date +%s); $(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1; rc=$$?; \
-	    echo "signoff run $$config: exit $$rc after $$(( $$(date +%s) - start )) s" >> build/signoff-logs/$$name.log; \
-	    exit $$rc ) & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
+	  log=build/signoff-logs/$$(basename $$config .toml).log; \
+	  start=$$(date +%s); rc=0; \
+	  $(SIGNOFF) run $$config > $$log 2>&1 || rc=$$?; \
+	  echo "signoff run $$config: exit $$rc after $$(( $$(date +%s) - start )) s" >> $$log; \
 	  echo "== signoff run $$config"; \
-	  cat build/signoff-logs/$$(basename $$config .toml).log; \
+	  cat $$log; \
+	  [ $$rc -eq 0 ] || status=1; \
 	done; \
 	exit $$status
 
