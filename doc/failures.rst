@@ -599,6 +599,22 @@ Fix, for a time: the version's configuration ran by ``make lowdrop-signoff`` and
 is back in CI since the changes of the next note, and the CI run of commit a688546 passed with
 both versions side by side, in 71 minutes (``signoff/pending``, ci-time). No time-out was raised.
 
+The CI run of commit 52e9ed5 failed again, after 4954 s. The part of its output on record ends with
+the version's SIGNOFF PASS and does not show which item of ``signoff/ldo.toml`` failed. A clean
+clone of the same commit passed here in 4621 s, with up to 16 ngspice runs on 8 cores for most of
+the run. There the first version's trim_search runs on tt and ss_cold, which ran beside both
+versions' system benches, took 25.1 to 29.0 minutes against their 30-minute time-out, and those on
+ss_hot and ff_hot, after the system benches, 7.2 to 10.0 minutes. The measuring-mode point at code
+0 fell back to gmin stepping and took 12 of the 29 minutes on ss_cold with VREF2 planted 17 mV
+high. The version's system runs took up to 47.4 minutes against 60. A trim search over its time-out
+is therefore the likely cause, though we did not see it.
+
+Fix: the Makefile runs the configurations one at a time, each on all cores. In the CI run of commit
+48b8c52 the trim_search runs took up to 10.4 minutes, the first version's system runs up to 22.2
+minutes and the version's up to 27.4 minutes. ``make test`` took 4951 s against the 4621 s of the
+same benches side by side, partly because the first version's faults ran on few cores for their 815
+s (one to three ngspice runs at a time where we looked). No time-out was raised.
+
 Both versions side by side over 45 minutes
 ------------------------------------------
 

@@ -318,7 +318,7 @@ part of this repository. It judges every row of the specification from the bench
 specification's binding rows with the same limits, on the version's chip and at its corners of
 1.3 V (ff_hot at 1.95 V), with the benches that `scripts/lowdrop_benches.py` writes into
 `benches/lowdrop/`. It is not locked. `signoff/core.toml` holds the drawn core's DRC, LVS and
-block rows, for both versions' cells. CI runs all three side by side; `make lowdrop-signoff`
+block rows, for both versions' cells. CI runs all three, one at a time. `make lowdrop-signoff`
 runs the version's alone.
 
 ## Build and test
@@ -351,15 +351,17 @@ python3 -m pip install pytest matplotlib
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test`.
 
-The CI run of commit a688546, the first with both versions' configurations, passed on a clean
-clone with an empty HOME in 71 minutes on 8 cores (`make test` 4238 s): SIGNOFF PASS for
-`signoff/core.toml` (43 s), `signoff/ldo.toml` (4193 s, its spec check 3675 s and six faults
-517 s) and `signoff/lowdrop.toml` (3127 s), side by side. The CI run of commit
-2c4b943 passed the same way in 85 minutes (`make test` 5127 s; `signoff/core.toml` 40 s,
-`signoff/ldo.toml` 5075 s with its spec check 4177 s and six faults 897 s, `signoff/lowdrop.toml`
-3553 s). Both are over the specification's 30-minute aim and over the 45 minutes that the design
-review allows for both versions (`signoff/pending`, ci-time). The CI run of commit 57cc85f,
-with the first version alone, took 42 minutes (`make test` 2525 s; `signoff/ldo.toml` 2512 s, its spec check 1844 s).
+The CI run of commit 48b8c52 passed on a clean clone with an empty HOME in 83 minutes on 8 cores
+(`make test` 4951 s): SIGNOFF PASS for `signoff/core.toml` (27 s), `signoff/ldo.toml` (3063 s, its
+spec check 2247 s and six faults 815 s) and `signoff/lowdrop.toml` (1809 s, its spec check 1749 s),
+one after another. That is over the specification's 30-minute aim and over the 45 minutes that the
+design review allows for both versions (`signoff/pending`, ci-time). Side by side, as CI ran them
+before, the three took 71 minutes in the CI run of commit a688546 (`make test` 4238 s) and 85
+minutes in that of commit 2c4b943 (5127 s). CI then failed on commit 52e9ed5 after 4954 s, most
+likely on a trim search's 30-minute time-out, which a clean clone of that commit run here missed by
+one minute (design failure note on both versions side by side). The CI run of commit 57cc85f, with
+the first version alone, took 42 minutes (`make test` 2525 s; `signoff/ldo.toml` 2512 s, its spec
+check 1844 s).
 The CI run of commit bc923ce passed on a clean clone with an empty HOME in 57 minutes on 8 cores
 (`make test` 3390 s, as its log's last line says), over the specification's 30-minute aim and
 over the 45 minutes that the design review allows for both versions (B5); a block's simulations
