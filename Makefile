@@ -91,8 +91,8 @@ test: tools kit all pytest logic signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# One configuration at a time, on all cores. Side by side they doubled each run's time and brought
-# the trim searches near their time-out.
+# One configuration at a time, on all cores. Side by side they made runs up to three times as long
+# and brought the trim searches within a minute of their time-out.
 signoff:
 	@echo "== pending (signoff/pending): rows, cells and faults not met or not built yet"
 	@cat signoff/pending

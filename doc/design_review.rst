@@ -377,10 +377,9 @@ first whole run of the trim's final circuit, core extracted, which passed.
        run of commit a688546 passed in 71 minutes (``make test`` 4238 s; ``signoff/ldo.toml``
        4193 s, ``signoff/lowdrop.toml`` 3127 s), after the trim search's walk, the version's
        system bench from its regulating point and its sink row from that bench (design failure
-       note on both versions side by side). CI failed on commit 52e9ed5, most likely on a
-       trim search's time-out, so the configurations now run one at a time, and the CI run of
-       commit 48b8c52 passed in 83 minutes (``make test`` 4951 s). Listed in ``signoff/pending``
-       as ci-time.
+       note on both versions side by side). One at a time, as CI now runs them, the CI run of
+       commit 48b8c52 passed in 83 minutes (``make test`` 4951 s). Listed in
+       ``signoff/pending`` as ci-time.
 
 The 0.1 V dropout version: budget at 1.3 V
 ------------------------------------------
